@@ -1,0 +1,95 @@
+* lpf2_core: second-order log-domain low-pass, nMOS loops in deep n-well
+*
+* State-space form (states as currents, nUT = n*kT/q):
+*   C*nUT*dI1/dt   = Io1*(Iin - Iout)     lossless, state node x1
+*   C*nUT*dIout/dt = Io2*(I1 - Iout)      lossy, state node x2
+* The lossless integrator is built as a lossy cell whose input diode carries
+* Iin - Iout + I1, so its own loss term cancels. Each cell is the loop
+* vA - vX - ... : diode(Iin) up, M2 down to X, M3 up to B, output device down,
+* giving Iin*Io = I(M2)*Iout, and a sink of 2*Io at X leaves C*dVX/dt = Io*Iin/Iout - Io.
+*
+* Device units
+*   ground unit: W=20 L=10 (W/L 2, 200 um2), IC about 0.04 at 10 nA
+*   shift unit : W=400 L=2 (W/L 200, 800 um2), holds VX = nUT*ln(100*Iout/Io) near 0.2 V
+*                so the DAC sinks on x1 and x2 stay saturated
+* The loop gain is (S_diode*S_shift)/(S_shift*S_ground) = 1 because both pairs use
+* the same units. Every p-well is tied to its source; deep n-well to vdd.
+
+.subckt lpf2_core vdd vss in out b1 b2 x1 x2 vcas
+
+* stage 1 (lossless), input summing node "in"
+xmd1  in in vss vss  sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* ground unit, diode for Iin - Iout + I1 (5 to 15 nA)
+xm21  d21 in x1 x1   sky130_fd_pr__nfet_01v8 w=400 l=2 as=116 ad=116 ps=800.6 pd=800.6
+* shift unit, carries Io1*Ie/I1, shares the x1 well with xm31
+xm31  b1 b1 x1 x1    sky130_fd_pr__nfet_01v8 w=400 l=2 as=116 ad=116 ps=800.6 pd=800.6
+* shift unit, diode for Io1; gate and source move together, so its gate is not a load on b1
+xc1a  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+xc1b  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+xc1c  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+xc1d  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+* C1 = 4 x 24.9 pF of MIM, top plate on x1
+
+* I1 fed back through a pMOS mirror
+xmf1  df1 b1 vss vss  sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* ground unit, copy of I1
+xmp1  fb fb vdd vdd  sky130_fd_pr__pfet_01v8 w=25 l=20 as=7.3 ad=7.3 ps=50.6 pd=50.6
+* 500 um2 for 0.5% mismatch; about 1 pF keeps its pole near 60 fc at 10 nA
+xmp2  in fb vdd vdd  sky130_fd_pr__pfet_01v8 w=25 l=20 as=7.3 ad=7.3 ps=50.6 pd=50.6
+* mirror output, adds I1 into the input diode
+
+* stage 2 (lossy)
+xm22  d22 b1 x2 x2   sky130_fd_pr__nfet_01v8 w=400 l=2 as=116 ad=116 ps=800.6 pd=800.6
+* shift unit, carries Io2*I1/Iout, shares the x2 well with xm32
+xm32  b2 b2 x2 x2    sky130_fd_pr__nfet_01v8 w=400 l=2 as=116 ad=116 ps=800.6 pd=800.6
+* shift unit, diode for Io2
+xc2a  x2 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+xc2b  x2 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+xc2c  x2 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+xc2d  x2 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+* C2 = C1, same units
+
+* outputs of stage 2
+xmf2  in b2 vss vss  sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* ground unit, takes Iout back out of the input node
+xmo   dout b2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* ground unit, the filter output
+
+
+* cascodes, every loop device sees about the VDS of its partner
+* The kit's nfet draws 29% more at VDS = 1.6 V than at 0.19 V in weak inversion, so without
+* them the loop gain is off by that much. vcas sits one ground-unit VGS plus one cascode VGS up, fed with 10 nA
+* from bias_mirror at vcas (a copy of I1 here had a stable zero-current state).
+xcs1  cl cl vss vss  sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* ground unit, cl tracks the b nodes
+xcs2  vcas vcas cl vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* cascode unit as a diode
+xc21  vdd vcas d21 vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xc22  vdd vcas d22 vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xcf1  fb vcas df1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xco   out vcas dout vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* cascode units, substrate devices with the body at vss like xcs2
+cwcas vcas vss 40f
+
+* well diodes, estimated from the unit layout
+* The kit's pw2dn subcircuit carries rs = 0.9 pohm scaled by 1/area, which stalls ngspice on
+* a nanoamp node, so we use its junction values (fitted to the kit model at 1.8 V) in a plain diode.
+.model pwell_dnw d is=1.47e-17 jsw=7.4e-18 n=1.08 cj=3.8e-16 mj=0.34 vj=0.59 cjsw=3.7e-16 mjsw=0.23 vjsw=0.53 eg=1.17 xti=3 tnom=30
+dwell1 x1 vdd pwell_dnw area=2500 pj=220
+* p-well of xm21 and xm31 (x1)
+dwell2 x2 vdd pwell_dnw area=2500 pj=220
+* p-well of xm22 and xm32 (x2)
+dwell0 vss vdd pwell_dnw area=1600 pj=200
+* shared p-well of the five ground units
+xdnw  vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=9000 perim=400
+* deep n-well to substrate
+
+* wire loads, estimated
+cwin  in  vss 60f
+cwb1  b1  vss 40f
+cwb2  b2  vss 40f
+cwfb  fb  vss 30f
+cwx1  x1  vss 150f
+cwx2  x2  vss 150f
+cwout out vss 30f
+.ends lpf2_core
