@@ -12,7 +12,8 @@ xbench_diode_low reference_low reference_low 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
 xbench_sink iref reference_diode reference_sink 0 sky130_fd_pr__nfet_01v8 w=4 l=20
 xbench_sink_low reference_sink reference_low 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20
 
-xbias vdd_bias 0 iref idac idc bias_mirror
+xbias vdd_bias 0 iref idac idc icas bias_mirror
+xcas_load icas icas 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2
 xdac vdd_dac 0 idac cal_en b5 b4 b3 b2 b1 b0 io1 io2 ior ia iab ith is1 is2 isr dac6
 
 * code and cal_en drivers, 1 kohm and 20 ns edges
@@ -40,6 +41,7 @@ cb1 b1 0 20f
 cb0 b0 0 20f
 
 * loads: filter and replica diodes, comparator node, sink nodes
+* The comparator input rests near 0.6 V, and the compliance step below takes ith from 0.2 to 1.1 V.
 xload_idc idc idc idc_meter 0 sky130_fd_pr__nfet_01v8 w=10 l=2
 xload_io1 io1 io1 io1_meter 0 sky130_fd_pr__nfet_01v8 w=10 l=2
 xload_io2 io2 io2 io2_meter 0 sky130_fd_pr__nfet_01v8 w=10 l=2
@@ -52,7 +54,7 @@ vio2_meter io2_meter 0 0
 vior_meter ior_meter 0 0
 via_meter ia_meter 0 0
 viab_meter iab_meter 0 0
-vith_node ith 0 0.9
+vith_node ith 0 0.6
 vis1_node is1 0 0.2
 vis2_node is2 0 0.2
 visr_node isr 0 0.2
@@ -99,6 +101,29 @@ let ratio_isr = -i(visr_node) / i(vior_meter)
 print span_down_pct span_up_pct io1_na idc_na
 print ratio_io2 ratio_ior ratio_ia ratio_ib ratio_ith ratio_is1 ratio_is2 ratio_isr
 
+* output compliance at code 28
+let ith_mid = i(vith_node)
+set ith_mid = $&ith_mid
+let is1_mid = i(vis1_node)
+set is1_mid = $&is1_mid
+alter vith_node dc = 0.2
+alter vis1_node dc = 0.13
+op
+let ith_low = i(vith_node)
+set ith_low = $&ith_low
+let is1_low = i(vis1_node)
+set is1_low = $&is1_low
+alter vith_node dc = 1.1
+alter vis1_node dc = 0.6
+op
+let ith_low_pct = 100 * ($ith_low / $ith_mid - 1)
+let ith_high_pct = 100 * (i(vith_node) / $ith_mid - 1)
+let is1_low_pct = 100 * ($is1_low / $is1_mid - 1)
+let is1_high_pct = 100 * (i(vis1_node) / $is1_mid - 1)
+print ith_low_pct ith_high_pct is1_low_pct is1_high_pct
+alter vith_node dc = 0.6
+alter vis1_node dc = 0.2
+
 * code 28, calibration off
 alter vcal_drive dc = 0
 op
@@ -122,12 +147,27 @@ let rise_done = -1
 let fall_done = -1
 meas tran rise_done when rise_error=0.005 cross=last from=200u to=2.2m
 meas tran fall_done when fall_error=0.005 cross=last from=2.2m to=4.2m
+let sink = -i(vis1_node)
+meas tran sink_high avg sink from=2.1m to=2.2m
+meas tran sink_low avg sink from=4.1m to=4.2m
+let sink_rise_error = abs(sink / sink_high - 1)
+let sink_fall_error = abs(sink / sink_low - 1)
+let sink_rise_done = -1
+let sink_fall_done = -1
+meas tran sink_rise_done when sink_rise_error=0.005 cross=last from=200u to=2.2m
+meas tran sink_fall_done when sink_fall_error=0.005 cross=last from=2.2m to=4.2m
 if rise_done > 0
   if fall_done > 0
     let rise_us = (rise_done - 200u) * 1e6
     let fall_us = (fall_done - 2.2m) * 1e6
     let settle_us = max(rise_us, fall_us)
     print rise_us fall_us settle_us
+  end
+end
+if sink_rise_done > 0
+  if sink_fall_done > 0
+    let sink_settle_us = max(sink_rise_done - 200u, sink_fall_done - 2.2m) * 1e6
+    print sink_settle_us
   end
 end
 .endc

@@ -1,6 +1,6 @@
 * cascoded pMOS bias mirror
 
-.subckt bias_mirror vdd vss iref idac idc
+.subckt bias_mirror vdd vss iref idac idc icas
 
 * reference, unit 50/2 (5 nA, about 0.1 nA per square)
 xreference reference_source iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ 4 units for iref = 20 nA
@@ -17,6 +17,8 @@ xdac dac_source iref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=20
 xdac_cascode idac cascode dac_source vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xdc dc_source iref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ 2 units, idc = 10 nA
 xdc_cascode idc cascode dc_source vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcas cas_source iref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ 2 units, icas = 10 nA for the cascode bias of lpf2_core
+xcas_cascode icas cascode cas_source vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * wiring, estimated
 cwire_iref iref vss 0.2p

@@ -55,20 +55,19 @@ xb5_inverter_p b5_off b5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.
 * The fan line carries about 230 pF of gate, and a plain sum diode at 26 nA takes 1.5 ms to
 * settle. We close the sum diode through a current-gain loop instead: the error diode at sum
 * takes the difference between the sum diode and the DAC, and a gain of 5 drives the fan line.
-* The loop's standing current leaves the sum about 1 LSB below the DAC at every corner, which
-* keeps the downward span above 35%. The offset branch sets that margin.
-xoffset offset_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 6 LSB against the 5.5 nA standing current of the error diode
-xoffset_cascode offset_drain idac offset_source vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The loop's standing current leaves the sum about 2 LSB below the DAC at every corner, which
+* keeps the downward span near 36% rather than on the 35% line. The offset branch sets that margin.
+xoffset offset_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5 LSB, leaves the sum about 2 LSB below the code
+xoffset_cascode offset_drain idac offset_source vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xoffset_switch sum vdd offset_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xerror sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ small, so the pole at sum stays well above the loop's bandwidth
 xerror_mirror error_copy sum vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xerror_pull pull_gate sum vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xerror_diode error_copy error_copy vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xerror_drive fan error_copy vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ loop gain of 5, more rings at fast_hot
 xpull_bias pull_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 LSB
 xpull_bias_cascode pull_gate idac pull_source vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpull_diode pull_gate pull_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpull_up fan pull_gate vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 27 nA, sets the slew of the fan line when the code falls
+xpull_up fan pull_gate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 25 nA, sets the slew of the fan line when the code falls
 
 * cascode bias
 xcascode_bias cascode reference_source vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2 nA
@@ -113,8 +112,8 @@ xith7 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=937.5 l=4.4 ad=271.9 as=2
 xith8 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=937.5 l=4.4 ad=271.9 as=271.9 pd=1875.58 ps=1875.58
 xith_cascode1 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w=750 l=0.5 ad=217.5 as=217.5 pd=1500.58 ps=1500.58
 xith_cascode2 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w=750 l=0.5 ad=217.5 as=217.5 pd=1500.58 ps=1500.58
-xfeed feed_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=4.4 ad=145 as=145 pd=1000.58 ps=1000.58 $ 4 units into the sink diode
-xfeed_cascode sink_gate cascode feed_source vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+xfeed feed_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58 $ 8 units, so the sink line settles with the fan line
+xfeed_cascode sink_gate cascode feed_source vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
 
 * calibration switches
 xenable_n cal_off cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -124,11 +123,11 @@ xia_switch ia cal_off ia_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.1
 xiab_switch iab cal_off iab_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xith_switch ith cal_off ith_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sinks, unit 16/16
-xsink_diode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 4 units, matches the feed
-xis1 is1 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 4 units, long L because there is no room for a cascode at 0.13 V
-xis2 is2 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=128 l=16 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 8 units
-xisr isr_on sink_gate vss vss sky130_fd_pr__nfet_01v8 w=384 l=16 ad=111.4 as=111.4 pd=768.58 ps=768.58 $ 24 units, 6,100 um2
+* sinks, unit 12/12
+xsink_diode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 units, matches the feed
+xis1 is1 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 4 units, long L because there is no room for a cascode at 0.13 V
+xis2 is2 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 units
+xisr isr_on sink_gate vss vss sky130_fd_pr__nfet_01v8 w=288 l=12 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 24 units, 3,500 um2
 xisr_switch isr cal_en isr_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wiring, estimated

@@ -1,0 +1,117 @@
+"""Tone, response and distortion measurements on simulated waveforms."""
+import numpy as np
+from scipy.optimize import least_squares
+
+LEAD_IN_S = 10e-3
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _check(t, x):
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 16:
+        raise MeasurementError("time and signal must be 1-D arrays of equal length, 16 points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time does not increase")
+    return t, x
+
+
+def _window(t, x, start, stop):
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasurementError(f"window {start:g} to {stop:g} s is not inside the record {t[0]:g} to {t[-1]:g} s")
+    keep = (t >= start) & (t <= stop)
+    return t[keep], x[keep]
+
+
+def phasors(t, x, freqs, start, stop, tone_start):
+    """Complex amplitude of each tone, fitted with a DC term over [start, stop].
+
+    Every tone must have run for LEAD_IN_S before the window, so that the
+    start-up transient of the filter has died away.
+    """
+    t, x = _check(t, x)
+    if start - tone_start < LEAD_IN_S - 1e-9:
+        raise MeasurementError(f"tones start {1e3*(start - tone_start):.2f} ms before the window, {1e3*LEAD_IN_S:g} ms needed")
+    tw, xw = _window(t, x, start, stop)
+    columns = [np.ones_like(tw)]
+    for f in freqs:
+        columns += [np.cos(2 * np.pi * f * tw), np.sin(2 * np.pi * f * tw)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(columns), xw, rcond=None)
+    return np.array([coef[1 + 2 * k] - 1j * coef[2 + 2 * k] for k in range(len(freqs))])
+
+
+def lowpass_magnitude(f, gain, f0, q):
+    s = 1j * np.asarray(f, dtype=float) / f0
+    return np.abs(gain / (s * s + s / q + 1))
+
+
+def fit_lowpass(freqs, mags):
+    """Gain, natural frequency and Q of a second-order low-pass fitted to magnitudes."""
+    freqs = np.asarray(freqs, dtype=float)
+    mags = np.asarray(mags, dtype=float)
+    if freqs.size < 3 or freqs.shape != mags.shape or np.any(mags <= 0) or not np.all(np.isfinite(mags)):
+        raise MeasurementError("a fit needs three or more positive, finite magnitudes")
+
+    def residual(p):
+        return np.log(lowpass_magnitude(freqs, p[0], p[1], p[2])) - np.log(mags)
+
+    start = [mags[0], float(np.median(freqs)), 0.7]
+    fit = least_squares(residual, start, bounds=([0, freqs.min() / 20, 0.05], [np.inf, freqs.max() * 20, 20]))
+    if not fit.success:
+        raise MeasurementError("the low-pass fit did not converge")
+    return tuple(float(v) for v in fit.x)
+
+
+def corner_hz(f0, q):
+    """-3 dB frequency of a second-order low-pass with unit DC gain."""
+    a = 2 - 1 / q ** 2
+    return f0 * np.sqrt(a / 2 + np.sqrt(a * a / 4 + 1))
+
+
+def response(t, x_in, y_out, freqs, start, stop, tone_start):
+    """fc, Q and passband gain from tones read at the input and the output."""
+    h = phasors(t, y_out, freqs, start, stop, tone_start) / phasors(t, x_in, freqs, start, stop, tone_start)
+    lowest = int(np.argmin(freqs))
+    if abs(np.angle(h[lowest])) > np.pi / 2:
+        raise MeasurementError(f"the output is inverted at {freqs[lowest]:g} Hz")
+    gain, f0, q = fit_lowpass(freqs, np.abs(h))
+    return {"fc_hz": corner_hz(f0, q), "q": q, "gain_db": 20 * np.log10(gain), "f0_hz": f0}
+
+
+def thd_percent(t, x, f, start, stop, tone_start, harmonics=9):
+    """Total harmonic distortion of a tone, harmonics 2 to harmonics + 1."""
+    amps = np.abs(phasors(t, x, [f * k for k in range(1, harmonics + 2)], start, stop, tone_start))
+    if amps[0] <= 0:
+        raise MeasurementError("no fundamental")
+    return 100 * float(np.sqrt(np.sum(amps[1:] ** 2)) / amps[0])
+
+
+def overshoot_percent(t, y, step_time, settle_start):
+    """Overshoot of a step response in percent of the step, from the level before step_time."""
+    t, y = _check(t, y)
+    before = y[(t < step_time) & (t >= step_time - 1e-3)]
+    after = y[t >= settle_start]
+    if before.size < 2 or after.size < 2:
+        raise MeasurementError("record lacks the level before the step or the settled level")
+    low, high = np.mean(before), np.mean(after)
+    if abs(high - low) <= 0:
+        raise MeasurementError("no step")
+    span = y[(t >= step_time) & (t < settle_start)]
+    peak = np.max(span) if high > low else np.min(span)
+    return 100 * float((peak - high) / (high - low))
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file (time, value pairs); the first time column is returned first."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 2 * columns:
+        raise MeasurementError(f"{path} has {data.shape[1]} columns, {2 * columns} expected")
+    return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]

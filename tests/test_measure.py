@@ -1,0 +1,141 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+from scipy import signal
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure
+from measure import MeasurementError
+
+TONES = [50, 150, 250, 350]
+FS = 200e3
+TONE_START = 7.5e-3
+WINDOW = (17.5e-3, 37.5e-3)
+
+
+def tones(t):
+    return sum(1.25e-9 * np.sin(2 * np.pi * f * (t - TONE_START)) for f in TONES) * (t >= TONE_START)
+
+
+def section(f0=250.0, q=1 / np.sqrt(2), extra_pole_hz=None):
+    w0 = 2 * np.pi * f0
+    num, den = [w0 * w0], [1, w0 / q, w0 * w0]
+    if extra_pole_hz:
+        wp = 2 * np.pi * extra_pole_hz
+        num, den = np.polymul(num, [wp]), np.polymul(den, [1, wp])
+    return signal.lti(num, den)
+
+
+def run(system, t_end=37.5e-3, drive=tones):
+    t = np.arange(0, t_end + 0.5 / FS, 1 / FS)
+    x = drive(t)
+    _, y, _ = signal.lsim(system, x, t)
+    return t, x, y
+
+
+def test_ideal_section_reads_its_own_corner_and_q():
+    t, x, y = run(section())
+    r = measure.response(t, x, y, TONES, *WINDOW, TONE_START)
+    assert r["fc_hz"] == pytest.approx(250, rel=1e-3)
+    assert r["q"] == pytest.approx(0.7071, rel=1e-3)
+    assert r["gain_db"] == pytest.approx(0, abs=0.01)
+
+
+def test_other_q_and_corner():
+    t, x, y = run(section(f0=200, q=1.0))
+    r = measure.response(t, x, y, TONES, *WINDOW, TONE_START)
+    assert r["q"] == pytest.approx(1.0, rel=1e-3)
+    assert r["f0_hz"] == pytest.approx(200, rel=1e-3)
+    assert r["fc_hz"] == pytest.approx(measure.corner_hz(200, 1.0), rel=1e-3)
+    assert measure.corner_hz(200, 1.0) == pytest.approx(254.2, rel=1e-3)
+
+
+def test_parasitic_pole_at_ten_fc_moves_the_reading_little():
+    system = section(extra_pole_hz=2500)
+    t, x, y = run(system)
+    r = measure.response(t, x, y, TONES, *WINDOW, TONE_START)
+    f = np.linspace(200, 300, 20001)
+    _, h = signal.freqresp(system, 2 * np.pi * f)
+    true_fc = f[np.argmin(np.abs(np.abs(h) - 1 / np.sqrt(2)))]
+    assert r["fc_hz"] == pytest.approx(true_fc, rel=5e-3)
+    assert r["fc_hz"] < 250
+
+
+def test_factor_of_two_in_gain():
+    t, x, y = run(section())
+    r = measure.response(t, x, 2 * y, TONES, *WINDOW, TONE_START)
+    assert r["gain_db"] == pytest.approx(6.02, abs=0.01)
+    r = measure.response(t, 2 * x, y, TONES, *WINDOW, TONE_START)
+    assert r["gain_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_inverted_output_fails():
+    t, x, y = run(section())
+    with pytest.raises(MeasurementError, match="inverted"):
+        measure.response(t, x, -y, TONES, *WINDOW, TONE_START)
+
+
+def test_missing_lead_in_fails():
+    t, x, y = run(section())
+    with pytest.raises(MeasurementError, match="before the window"):
+        measure.response(t, x, y, TONES, 12e-3, 32e-3, TONE_START)
+
+
+def test_window_outside_record_fails():
+    t, x, y = run(section(), t_end=30e-3)
+    with pytest.raises(MeasurementError, match="not inside"):
+        measure.response(t, x, y, TONES, *WINDOW, TONE_START)
+
+
+def test_garbled_waveform_fails():
+    t, x, y = run(section())
+    y[100] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.response(t, x, y, TONES, *WINDOW, TONE_START)
+    with pytest.raises(MeasurementError):
+        measure.response(t[::-1], x, y, TONES, *WINDOW, TONE_START)
+
+
+def test_thd_of_a_clean_section_and_of_a_known_harmonic():
+    def tone50(t):
+        return 5e-9 * np.sin(2 * np.pi * 50 * (t - TONE_START)) * (t >= TONE_START)
+
+    t, x, y = run(section(), drive=tone50)
+    assert measure.thd_percent(t, y, 50, *WINDOW, TONE_START) < 0.01
+    distorted = y + 0.01 * 5e-9 * np.sin(2 * np.pi * 100 * t)
+    assert measure.thd_percent(t, distorted, 50, *WINDOW, TONE_START) == pytest.approx(1.0, rel=0.05)
+    third = y + 0.02 * 5e-9 * np.cos(2 * np.pi * 150 * t)
+    assert measure.thd_percent(t, third, 50, *WINDOW, TONE_START) == pytest.approx(2.0 / 0.97, rel=0.05)
+
+
+def test_overshoot_of_butterworth_and_of_q_one():
+    def step(t):
+        return 1e-9 * (t >= 5e-3)
+
+    t, _, y = run(section(), t_end=15e-3, drive=step)
+    assert measure.overshoot_percent(t, y, 5e-3, 12e-3) == pytest.approx(4.32, abs=0.05)
+    t, _, y = run(section(q=1.0), t_end=15e-3, drive=step)
+    assert measure.overshoot_percent(t, y, 5e-3, 12e-3) == pytest.approx(16.3, abs=0.1)
+    t, _, y = run(section(), t_end=15e-3, drive=lambda t: -step(t))
+    assert measure.overshoot_percent(t, -y, 5e-3, 12e-3) == pytest.approx(4.32, abs=0.05)
+
+
+def test_overshoot_without_a_step_fails():
+    t = np.linspace(0, 10e-3, 1000)
+    with pytest.raises(MeasurementError):
+        measure.overshoot_percent(t, np.ones_like(t), 5e-3, 8e-3)
+
+
+def test_wrdata_reader_rejects_missing_and_short_files(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        measure.read_wrdata(tmp_path / "absent.dat", 2)
+    short = tmp_path / "short.dat"
+    short.write_text("0 1 0\n1 2 1\n")
+    with pytest.raises(MeasurementError, match="columns"):
+        measure.read_wrdata(short, 2)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 1 0 2\nx y z w\n")
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(garbled, 2)
