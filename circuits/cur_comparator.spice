@@ -26,6 +26,9 @@ xpu1 o1 cal_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1
 * stage's own trip point and the clamp turns off sharply as Ir reaches Ith.
 * An lvt device of minimum size passes 0.6*Ith with o1 inside the stage's range at
 * slow_cold and still blocks at o1 near the next trip point at 70 C.
+* The capacitance on in sets the loop's dominant pole, and most of it is the drain of the
+* replica's 160 um output cascode. With less than half of that drain the step response
+* overshoots by more than 10%, so a smaller replica output needs the difference added on in.
 xpc vss o1 in vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second inverter
