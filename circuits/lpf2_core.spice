@@ -16,19 +16,33 @@
 * the same units. Every p-well is tied to its source; deep n-well to vdd.
 
 .subckt lpf2_core vdd vss in out b1 b2 x1 x2 vcas
+.param dummy_w=800
 
 * stage 1 (lossless), input summing node "in"
 xmd1  in in vss vss  sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
 * ground unit, diode for Iin - Iout + I1 (5 to 15 nA)
-xm21  d21 in x1 x1   sky130_fd_pr__nfet_01v8 w=400 l=2 as=116 ad=116 ps=800.6 pd=800.6
+xm21  d21 in x1 x1   sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401.2 pd=401.2
 * shift unit, carries Io1*Ie/I1, shares the x1 well with xm31
-xm31  b1 b1 x1 x1    sky130_fd_pr__nfet_01v8 w=400 l=2 as=116 ad=116 ps=800.6 pd=800.6
+xm31  b1 b1 x1 x1    sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401.2 pd=401.2
 * shift unit, diode for Io1; gate and source move together, so its gate is not a load on b1
 xc1a  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xc1b  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xc1c  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xc1d  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 * C1 = 4 x 24.9 pF of MIM, top plate on x1
+
+* capacitor node dummies
+* Channel and body on the capacitor node, gate on the static cl, so each sees the VGS of a
+* loop shift unit at every corner and carries no current. They give x1 and x2 the replica's share of gate capacitance
+* for each unit of MIM, which keeps the calibration true when the MIM moves and the gates do not.
+xdum1a  x1 cl x1 x1  sky130_fd_pr__nfet_01v8 w={dummy_w} l=2 as={0.145*dummy_w} ad={0.145*dummy_w} ps={dummy_w+1} pd={dummy_w+1}
+xdum1b  x1 cl x1 x1  sky130_fd_pr__nfet_01v8 w={dummy_w} l=2 as={0.145*dummy_w} ad={0.145*dummy_w} ps={dummy_w+1} pd={dummy_w+1}
+xdum1c  x1 cl x1 x1  sky130_fd_pr__nfet_01v8 w={dummy_w} l=2 as={0.145*dummy_w} ad={0.145*dummy_w} ps={dummy_w+1} pd={dummy_w+1}
+xdum1d  x1 cl x1 x1  sky130_fd_pr__nfet_01v8 w={dummy_w} l=2 as={0.145*dummy_w} ad={0.145*dummy_w} ps={dummy_w+1} pd={dummy_w+1}
+xdum2a  x2 cl x2 x2  sky130_fd_pr__nfet_01v8 w={dummy_w} l=2 as={0.145*dummy_w} ad={0.145*dummy_w} ps={dummy_w+1} pd={dummy_w+1}
+xdum2b  x2 cl x2 x2  sky130_fd_pr__nfet_01v8 w={dummy_w} l=2 as={0.145*dummy_w} ad={0.145*dummy_w} ps={dummy_w+1} pd={dummy_w+1}
+xdum2c  x2 cl x2 x2  sky130_fd_pr__nfet_01v8 w={dummy_w} l=2 as={0.145*dummy_w} ad={0.145*dummy_w} ps={dummy_w+1} pd={dummy_w+1}
+xdum2d  x2 cl x2 x2  sky130_fd_pr__nfet_01v8 w={dummy_w} l=2 as={0.145*dummy_w} ad={0.145*dummy_w} ps={dummy_w+1} pd={dummy_w+1}
 
 * I1 fed back through a pMOS mirror
 xmf1  df1 b1 vss vss  sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
@@ -39,9 +53,9 @@ xmp2  in fb vdd vdd  sky130_fd_pr__pfet_01v8 w=25 l=20 as=7.3 ad=7.3 ps=50.6 pd=
 * mirror output, adds I1 into the input diode
 
 * stage 2 (lossy)
-xm22  d22 b1 x2 x2   sky130_fd_pr__nfet_01v8 w=400 l=2 as=116 ad=116 ps=800.6 pd=800.6
+xm22  d22 b1 x2 x2   sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401.2 pd=401.2
 * shift unit, carries Io2*I1/Iout, shares the x2 well with xm32
-xm32  b2 b2 x2 x2    sky130_fd_pr__nfet_01v8 w=400 l=2 as=116 ad=116 ps=800.6 pd=800.6
+xm32  b2 b2 x2 x2    sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401.2 pd=401.2
 * shift unit, diode for Io2
 xc2a  x2 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xc2b  x2 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
@@ -75,14 +89,20 @@ cwcas vcas vss 40f
 * The kit's pw2dn subcircuit carries rs = 0.9 pohm scaled by 1/area, which stalls ngspice on
 * a nanoamp node, so we use its junction values (fitted to the kit model at 1.8 V) in a plain diode.
 .model pwell_dnw d is=1.47e-17 jsw=7.4e-18 n=1.08 cj=3.8e-16 mj=0.34 vj=0.59 cjsw=3.7e-16 mjsw=0.23 vjsw=0.53 eg=1.17 xti=3 tnom=30
-dwell1 x1 vdd pwell_dnw area=2500 pj=220
+dwell1 x1 vdd pwell_dnw area={2500+5*dummy_w} pj={220+0.25*dummy_w}
 * p-well of xm21 and xm31 (x1)
-dwell2 x2 vdd pwell_dnw area=2500 pj=220
+dwell2 x2 vdd pwell_dnw area={2500+5*dummy_w} pj={220+0.25*dummy_w}
 * p-well of xm22 and xm32 (x2)
 dwell0 vss vdd pwell_dnw area=1600 pj=200
 * shared p-well of the five ground units
 xdnw  vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=9000 perim=400
 * deep n-well to substrate
+
+* leakage trim
+* An n+ diffusion in the grounded p-well on each capacitor node draws out about what the
+* x-well and the shift units' drains leak in at 70 C, so the net stays under 0.2% of Io1.
+xtrim1 vss x1 sky130_fd_pr__diode_pw2nd_05v5 area=205 perim=60
+xtrim2 vss x2 sky130_fd_pr__diode_pw2nd_05v5 area=205 perim=60
 
 * wire loads, estimated
 cwin  in  vss 60f
