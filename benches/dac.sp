@@ -1,4 +1,4 @@
-dac6 and bias_mirror at codes 0, 28 and 63
+dac6 and bias_mirror at codes 0, 28 and 63, and code steps
 
 * supplies, one ammeter for each block
 vsupply vdd 0 {vdd}
@@ -21,12 +21,13 @@ xdac vdd_dac 0 idac cal_en b5 b4 b3 b2 b1 b0 io1 io2 ior ia iab ith is1 is2 isr 
 vcal_drive cal_drive 0 dc {vdd}
 rcal cal_drive cal_en 1k
 ccal cal_en 0 20f
-vb5_drive b5_drive 0 dc 0 pwl(0 0 200u 0 {200u+edge} {vdd} 2.2m {vdd} {2.2m+edge} 0)
-vb4_drive b4_drive 0 dc 0 pwl(0 0 200u 0 {200u+edge} {vdd} 2.2m {vdd} {2.2m+edge} 0)
-vb3_drive b3_drive 0 dc 0 pwl(0 0 200u 0 {200u+edge} {vdd} 2.2m {vdd} {2.2m+edge} 0)
-vb2_drive b2_drive 0 dc 0 pwl(0 0 200u 0 {200u+edge} {vdd} 2.2m {vdd} {2.2m+edge} 0)
-vb1_drive b1_drive 0 dc 0 pwl(0 0 200u 0 {200u+edge} {vdd} 2.2m {vdd} {2.2m+edge} 0)
-vb0_drive b0_drive 0 dc 0 pwl(0 0 200u 0 {200u+edge} {vdd} 2.2m {vdd} {2.2m+edge} 0)
+* code sequence for the transient: one-LSB steps at the typical code, then 16-code steps
+vb5_drive b5_drive 0 dc 0 pwl(0 0 2200u 0 {2200u+edge} {vdd} 3200u {vdd} {3200u+edge} 0 5200u 0 {5200u+edge} {vdd} 6200u {vdd} {6200u+edge} 0)
+vb4_drive b4_drive 0 dc 0 pwl(0 {vdd} 2200u {vdd} {2200u+edge} 0 3200u 0 {3200u+edge} {vdd} 5200u {vdd} {5200u+edge} 0 6200u 0 {6200u+edge} {vdd})
+vb3_drive b3_drive 0 dc 0 pwl(0 {vdd} 1200u {vdd} {1200u+edge} 0 4200u 0 {4200u+edge} {vdd})
+vb2_drive b2_drive 0 dc 0 pwl(0 {vdd})
+vb1_drive b1_drive 0 dc 0 pwl(0 0 4200u 0 {4200u+edge} {vdd})
+vb0_drive b0_drive 0 dc 0 pwl(0 0 400u 0 {400u+edge} {vdd} 800u {vdd} {800u+edge} 0 4200u 0 {4200u+edge} {vdd})
 rb5 b5_drive b5 1k
 rb4 b4_drive b4 1k
 rb3 b3_drive b3 1k
@@ -86,6 +87,7 @@ alter vb1_drive dc = 0
 alter vb0_drive dc = 0
 op
 let io1_28 = i(vio1_meter)
+set io1_28 = $&io1_28
 let span_down_pct = 100 * (1 - $io1_0 / io1_28)
 let span_up_pct = 100 * ($io1_63 / io1_28 - 1)
 let io1_na = io1_28 * 1e9
@@ -127,48 +129,78 @@ alter vis1_node dc = 0.2
 * code 28, calibration off
 alter vcal_drive dc = 0
 op
+let idle_shift_pct = 100 * (i(vio1_meter) / $io1_28 - 1)
 let idd_bias_na = i(vbias_supply) * 1e9
 let idd_dac_na = i(vdac_supply) * 1e9
 let idd_na = idd_bias_na + idd_dac_na
-print idd_na idd_bias_na idd_dac_na
+print idd_na idd_bias_na idd_dac_na idle_shift_pct
 
-* code steps 0 to 63 and back, calibration on
+* code steps, calibration on
+* Gear integration, because trapezoidal steps ring on the diode loads and show up as a false
+* overshoot. Overshoot is read from 2 us after each edge, which leaves out the edge's own
+* feedthrough spike of a few ns.
 alter vcal_drive dc = $high
-alter vb4_drive dc = 0
-alter vb3_drive dc = 0
-alter vb2_drive dc = 0
-tran 2u 4.2m
+option method=gear
+tran 1u 7.2m
 let io1 = i(vio1_meter)
-meas tran io1_high avg io1 from=2.1m to=2.2m
-meas tran io1_low avg io1 from=4.1m to=4.2m
-let rise_error = abs(io1 / io1_high - 1)
-let fall_error = abs(io1 / io1_low - 1)
-let rise_done = -1
-let fall_done = -1
-meas tran rise_done when rise_error=0.005 cross=last from=200u to=2.2m
-meas tran fall_done when fall_error=0.005 cross=last from=2.2m to=4.2m
 let sink = -i(vis1_node)
-meas tran sink_high avg sink from=2.1m to=2.2m
-meas tran sink_low avg sink from=4.1m to=4.2m
-let sink_rise_error = abs(sink / sink_high - 1)
-let sink_fall_error = abs(sink / sink_low - 1)
-let sink_rise_done = -1
-let sink_fall_done = -1
-meas tran sink_rise_done when sink_rise_error=0.005 cross=last from=200u to=2.2m
-meas tran sink_fall_done when sink_fall_error=0.005 cross=last from=2.2m to=4.2m
-if rise_done > 0
-  if fall_done > 0
-    let rise_us = (rise_done - 200u) * 1e6
-    let fall_us = (fall_done - 2.2m) * 1e6
-    let settle_us = max(rise_us, fall_us)
-    print rise_us fall_us settle_us
+
+* one-LSB steps, 28 to 29 and back
+let lsb_low = -1
+let lsb_high = -1
+let lsb_end = -1
+let lsb_peak = -1
+let lsb_dip = -1
+meas tran lsb_low avg io1 from=350u to=400u
+meas tran lsb_high avg io1 from=750u to=800u
+meas tran lsb_end avg io1 from=1150u to=1200u
+meas tran lsb_peak max io1 from=402u to=800u
+meas tran lsb_dip min io1 from=802u to=1200u
+if lsb_low > 0 & lsb_high > 0 & lsb_end > 0 & lsb_peak > 0 & lsb_dip > 0
+  let overshoot_up = 100 * (lsb_peak - lsb_high) / (lsb_high - lsb_low)
+  let overshoot_down = 100 * (lsb_end - lsb_dip) / (lsb_high - lsb_end)
+  let overshoot_pct = max(overshoot_up, overshoot_down)
+  print overshoot_up overshoot_down overshoot_pct
+end
+
+* 16-code steps: 20 to 36 and back, then 31 to 47 and back
+let settle16_us = 0
+let sink16_us = 0
+let settle_count = 0
+let sink_count = 0
+foreach start 2.2e-3 3.2e-3 5.2e-3 6.2e-3
+  let window_end = $start + 1e-3
+  let final_from = window_end - 50e-6
+  set window_end = $&window_end
+  set final_from = $&final_from
+  let io1_final = -1
+  let sink_final = -1
+  meas tran io1_final avg io1 from=$final_from to=$window_end
+  meas tran sink_final avg sink from=$final_from to=$window_end
+  let io1_done = -1
+  let sink_done = -1
+  if io1_final > 0
+    let io1_error = abs(io1 / io1_final - 1)
+    meas tran io1_done when io1_error=0.001 cross=last from=$start to=$window_end
+  end
+  if sink_final > 0
+    let sink_error = abs(sink / sink_final - 1)
+    meas tran sink_done when sink_error=0.001 cross=last from=$start to=$window_end
+  end
+  if io1_done > 0
+    let settle16_us = max(settle16_us, (io1_done - $start) * 1e6)
+    let settle_count = settle_count + 1
+  end
+  if sink_done > 0
+    let sink16_us = max(sink16_us, (sink_done - $start) * 1e6)
+    let sink_count = sink_count + 1
   end
 end
-if sink_rise_done > 0
-  if sink_fall_done > 0
-    let sink_settle_us = max(sink_rise_done - 200u, sink_fall_done - 2.2m) * 1e6
-    print sink_settle_us
-  end
+if settle_count = 4
+  print settle16_us
+end
+if sink_count = 4
+  print sink16_us
 end
 .endc
 .end

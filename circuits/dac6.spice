@@ -2,6 +2,9 @@
 
 .subckt dac6 vdd vss idac cal_en b5 b4 b3 b2 b1 b0 io1 io2 ior ia iab ith is1 is2 isr
 
+* Ior = ratio x Io1, and Ia, Ib, Ith and Isr scale with it
+.param ratio=6
+
 * reference stack
 xreference reference_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 20 units of 8/8, one LSB (0.5 nA) each at idac = 10 nA
 xreference_cascode idac idac reference_source vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ puts the reference at the branches' VDS, nfet DIBL was 9% without it
@@ -37,37 +40,64 @@ xbit5_cascode bit5_drain idac bit5_source vss sky130_fd_pr__nfet_01v8 w=64 l=1 a
 xbit5_switch sum b5 bit5_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbit5_dump vdd b5_off bit5_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* code inverses
-xb0_inverter_n b0_off b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb0_inverter_p b0_off b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1_inverter_n b1_off b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb1_inverter_p b1_off b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb2_inverter_n b2_off b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb2_inverter_p b2_off b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb3_inverter_n b3_off b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb3_inverter_p b3_off b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb4_inverter_n b4_off b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb4_inverter_p b4_off b4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb5_inverter_n b5_off b5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb5_inverter_p b5_off b5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dump gates, bN_off = not bN and cal_en
+* After calibration the off branches are opened rather than dumped. That saves up to 31 nA, and
+* the one kick on the reference line when cal_en falls settles long before the filter is used.
+xb0_code_n b0_off b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb0_enable_n b0_off cal_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb0_code_p b0_stack b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0_enable_p b0_off cal_off b0_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1_code_n b1_off b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1_enable_n b1_off cal_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1_code_p b1_stack b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1_enable_p b1_off cal_off b1_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb2_code_n b2_off b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2_enable_n b2_off cal_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2_code_p b2_stack b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb2_enable_p b2_off cal_off b2_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb3_code_n b3_off b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3_enable_n b3_off cal_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3_code_p b3_stack b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb3_enable_p b3_off cal_off b3_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb4_code_n b4_off b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4_enable_n b4_off cal_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4_code_p b4_stack b4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb4_enable_p b4_off cal_off b4_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb5_code_n b5_off b5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb5_enable_n b5_off cal_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb5_code_p b5_stack b5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb5_enable_p b5_off cal_off b5_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sum loop
 * The fan line carries about 230 pF of gate, and a plain sum diode at 26 nA takes 1.5 ms to
 * settle. We close the sum diode through a current-gain loop instead: the error diode at sum
-* takes the difference between the sum diode and the DAC, and a gain of 5 drives the fan line.
-* The loop's standing current leaves the sum about 2 LSB below the DAC at every corner, which
-* keeps the downward span near 36% rather than on the 35% line. The offset branch sets that margin.
-xoffset offset_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5 LSB, leaves the sum about 2 LSB below the code
-xoffset_cascode offset_drain idac offset_source vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xoffset_switch sum vdd offset_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xerror sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ small, so the pole at sum stays well above the loop's bandwidth
+* takes the difference between the sum diode and the DAC, and a gain of 3 drives the fan line
+* against a fixed pull-up. The pole at sum follows the error current (pull-up / 3), so the gain
+* is kept low rather than the pull-up made large. At a gain of 5 and 10 nA of pull-up the loop
+* overshot 20 to 28% after one LSB.
+* The error current of about 2.3 nA leaves the sum about 4 LSB below the code at every corner,
+* which keeps the downward span near 37%.
+xerror sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xerror_mirror error_copy sum vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xerror_diode error_copy error_copy vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xerror_drive fan error_copy vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ loop gain of 5, more rings at fast_hot
-xpull_bias pull_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 LSB
-xpull_bias_cascode pull_gate idac pull_source vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xerror_drive fan error_copy vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gain of 3, about 4 with its higher VDS
+
+* sum clamp
+* When the code falls, the sum diode carries more than the DAC and the error diode turns off. The
+* sum node then rose 0.5 V and took 250 us to come back, so the fan line overshot 40% on a 16-code
+* step. The clamp catches sum about 80 mV above its resting level, set by a diode at a tenth of
+* the error diode's density, and leaks 20 pA at rest.
+xclamp_bias clamp_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 LSB
+xclamp_bias_cascode clamp_gate idac clamp_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_level clamp_level clamp_level vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xclamp_shift clamp_gate clamp_gate clamp_level vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xclamp vss clamp_gate sum vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* pull-up
+xpull_bias pull_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 LSB
+xpull_bias_cascode pull_gate idac pull_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpull_diode pull_gate pull_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpull_up fan pull_gate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 25 nA, sets the slew of the fan line when the code falls
+xpull_up fan pull_gate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 10 nA, sets the slew of the fan line when the code falls
 
 * cascode bias
 xcascode_bias cascode reference_source vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2 nA
@@ -84,36 +114,38 @@ xio1 io1_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=4.4 ad=72.5 as=72.5 
 xio1_cascode io1 cascode io1_source vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xio2 io2_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=4.4 ad=145 as=145 pd=1000.58 ps=1000.58 $ 4 units
 xio2_cascode io2 cascode io2_source vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-xior1 ior_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=750 l=4.4 ad=217.5 as=217.5 pd=1500.58 ps=1500.58 $ 12 units
-xior2 ior_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=750 l=4.4 ad=217.5 as=217.5 pd=1500.58 ps=1500.58
-xior_cascode ior_on cascode ior_source vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58
-xia1 ia_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58 $ 24 units
-xia2 ia_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58
-xia3 ia_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58
-xia_cascode ia_on cascode ia_source vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 ad=174 as=174 pd=1200.58 ps=1200.58
-xiab1 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58 $ 72 units
-xiab2 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58
-xiab3 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58
-xiab4 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58
-xiab5 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58
-xiab6 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58
-xiab7 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58
-xiab8 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58
-xiab9 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58
-xiab_cascode1 iab_on cascode iab_source vdd sky130_fd_pr__pfet_01v8 w=900 l=0.5 ad=261 as=261 pd=1800.58 ps=1800.58
-xiab_cascode2 iab_on cascode iab_source vdd sky130_fd_pr__pfet_01v8 w=900 l=0.5 ad=261 as=261 pd=1800.58 ps=1800.58
-xith1 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=937.5 l=4.4 ad=271.9 as=271.9 pd=1875.58 ps=1875.58 $ 60 units, 33,000 um2
-xith2 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=937.5 l=4.4 ad=271.9 as=271.9 pd=1875.58 ps=1875.58
-xith3 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=937.5 l=4.4 ad=271.9 as=271.9 pd=1875.58 ps=1875.58
-xith4 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=937.5 l=4.4 ad=271.9 as=271.9 pd=1875.58 ps=1875.58
-xith5 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=937.5 l=4.4 ad=271.9 as=271.9 pd=1875.58 ps=1875.58
-xith6 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=937.5 l=4.4 ad=271.9 as=271.9 pd=1875.58 ps=1875.58
-xith7 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=937.5 l=4.4 ad=271.9 as=271.9 pd=1875.58 ps=1875.58
-xith8 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=937.5 l=4.4 ad=271.9 as=271.9 pd=1875.58 ps=1875.58
-xith_cascode1 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w=750 l=0.5 ad=217.5 as=217.5 pd=1500.58 ps=1500.58
-xith_cascode2 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w=750 l=0.5 ad=217.5 as=217.5 pd=1500.58 ps=1500.58
+xior1 ior_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={125*ratio} l=4.4 ad={36.25*ratio} as={36.25*ratio} pd={250*ratio+0.58} ps={250*ratio+0.58} $ 2 units for each unit of ratio
+xior2 ior_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={125*ratio} l=4.4 ad={36.25*ratio} as={36.25*ratio} pd={250*ratio+0.58} ps={250*ratio+0.58}
+xior_cascode ior_on cascode ior_source vdd sky130_fd_pr__pfet_01v8 w={50*ratio} l=0.5 ad={14.5*ratio} as={14.5*ratio} pd={100*ratio+0.58} ps={100*ratio+0.58}
+xia1 ia_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58} $ 4 units for each unit of ratio
+xia2 ia_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
+xia3 ia_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
+xia_cascode ia_on cascode ia_source vdd sky130_fd_pr__pfet_01v8 w={100*ratio} l=0.5 ad={29*ratio} as={29*ratio} pd={200*ratio+0.58} ps={200*ratio+0.58}
+xiab1 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58} $ 12 units for each unit of ratio
+xiab2 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
+xiab3 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
+xiab4 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
+xiab5 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
+xiab6 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
+xiab7 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
+xiab8 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
+xiab9 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
+xiab_cascode1 iab_on cascode iab_source vdd sky130_fd_pr__pfet_01v8 w={150*ratio} l=0.5 ad={43.5*ratio} as={43.5*ratio} pd={300*ratio+0.58} ps={300*ratio+0.58}
+xiab_cascode2 iab_on cascode iab_source vdd sky130_fd_pr__pfet_01v8 w={150*ratio} l=0.5 ad={43.5*ratio} as={43.5*ratio} pd={300*ratio+0.58} ps={300*ratio+0.58}
+xith1 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58} $ 10 units for each unit of ratio, 33,000 um2 at 6
+xith2 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
+xith3 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
+xith4 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
+xith5 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
+xith6 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
+xith7 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
+xith8 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
+xith_cascode1 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w={125*ratio} l=0.5 ad={36.25*ratio} as={36.25*ratio} pd={250*ratio+0.58} ps={250*ratio+0.58}
+xith_cascode2 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w={125*ratio} l=0.5 ad={36.25*ratio} as={36.25*ratio} pd={250*ratio+0.58} ps={250*ratio+0.58}
 xfeed feed_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58 $ 8 units, so the sink line settles with the fan line
 xfeed_cascode sink_gate cascode feed_source vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
+xsink_bias_feed sink_bias_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=4.4 ad=36.25 as=36.25 pd=250.58 ps=250.58 $ 1 unit
+xsink_bias_feed_cascode sink_bias cascode sink_bias_source vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * calibration switches
 xenable_n cal_off cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -124,10 +156,16 @@ xiab_switch iab cal_off iab_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=
 xith_switch ith cal_off ith_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sinks, unit 12/12
-xsink_diode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 units, matches the feed
+* The sink reference is cascoded so that its drain sits at 0.17 to 0.2 V, near the sinks' own
+* drains, rather than at its VGS. As a plain diode at 0.45 V it read 1.93 to 1.97 times its
+* reference, because these devices gain about 10% per volt of VDS in weak inversion at any length.
+* The cascode bias is a narrow diode at 1000 times the cascode's current density.
+xsink_bias sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_cascode sink_gate sink_bias sink_reference vss sky130_fd_pr__nfet_01v8 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
+xsink_diode sink_reference sink_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 units, matches the feed
 xis1 is1 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 4 units, long L because there is no room for a cascode at 0.13 V
 xis2 is2 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 units
-xisr isr_on sink_gate vss vss sky130_fd_pr__nfet_01v8 w=288 l=12 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 24 units, 3,500 um2
+xisr isr_on sink_gate vss vss sky130_fd_pr__nfet_01v8 w={48*ratio} l=12 ad={13.92*ratio} as={13.92*ratio} pd={96*ratio+0.58} ps={96*ratio+0.58} $ 4 units for each unit of ratio
 xisr_switch isr cal_en isr_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wiring, estimated
@@ -135,7 +173,9 @@ cwire_fan fan vss 2p
 cwire_sum sum vss 0.3p
 cwire_error_copy error_copy vss 0.1p
 cwire_pull_gate pull_gate vss 0.1p
+cwire_clamp_gate clamp_gate vss 0.1p
 cwire_cascode cascode vss 0.5p
 cwire_sink_gate sink_gate vss 0.5p
+cwire_sink_bias sink_bias vss 0.1p
 cwire_idac idac vss 0.3p
 .ends dac6
