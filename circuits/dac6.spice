@@ -3,11 +3,11 @@
 .subckt dac6 vdd vss idac cal_en b5 b4 b3 b2 b1 b0 io1 io2 ior ia iab ith is1 is2 isr
 
 * Ior = ratio x Io1, and Ia, Ib, Ith and Isr scale with it
-.param ratio=6
+.param ratio=5
 
 * reference stack
-xreference reference_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 20 units of 8/8, one LSB (0.5 nA) each at idac = 10 nA
-xreference_cascode idac idac reference_source vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ puts the reference at the branches' VDS, nfet DIBL was 9% without it
+xreference reference_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=120 l=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 15 units of 8/8, one LSB (0.667 nA) each at idac = 10 nA, so code 28 gives Io1 = 5.2 nA
+xreference_cascode idac idac reference_source vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ puts the reference at the branches' VDS, nfet DIBL was 9% without it
 
 * binary branches
 * An off branch is steered to vdd rather than opened. Opening it let the branch nodes collapse,
