@@ -1,21 +1,29 @@
-"""Figures of the chain bench from its tone record."""
+"""fc, Q and gain of a chain run from its tone record.
+
+Usage: chain_post.py RECORD TONE_START_S. The window is the 20 ms that begins
+10 ms after the tones start.
+"""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasurementError, read_wrdata, response
+from measure import LEAD_IN_S, MeasurementError, read_wrdata, response
 
 TONES_HZ = [50, 150, 250, 350]
-TONE_START_S = 7.5e-3
-WINDOW_S = (17.5e-3, 37.5e-3)
+WINDOW_LENGTH_S = 20e-3
 
 
-def main():
+def main(argv):
+    if len(argv) != 3:
+        print("usage: chain_post.py RECORD TONE_START_S", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        t, iin, iout = read_wrdata(os.path.join(folder, "chain.dat"), 2)
-        figures = response(t, iin, iout, TONES_HZ, *WINDOW_S, TONE_START_S)
-    except MeasurementError as error:
+        tone_start = float(argv[2])
+        start = tone_start + LEAD_IN_S
+        t, iin, iout = read_wrdata(os.path.join(folder, argv[1]), 2)
+        figures = response(t, iin, iout, TONES_HZ, start, start + WINDOW_LENGTH_S, tone_start)
+    except (MeasurementError, ValueError) as error:
         print(f"chain_post: {error}", file=sys.stderr)
         return 1
     for name in ("fc_hz", "q", "gain_db"):
@@ -24,4 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

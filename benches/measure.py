@@ -115,3 +115,41 @@ def read_wrdata(path, columns):
     if data.shape[1] != 2 * columns:
         raise MeasurementError(f"{path} has {data.shape[1]} columns, {2 * columns} expected")
     return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def rising_edges(t, x, threshold):
+    """Times at which x rises through threshold, interpolated between samples."""
+    t, x = _check(t, x)
+    above = x > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[index] + (threshold - x[index]) * (t[index + 1] - t[index]) / (x[index + 1] - x[index])
+
+
+def values_before(t, x, times, lead):
+    """x at lead seconds before each of times; every sample time must lie inside the record."""
+    t, x = _check(t, x)
+    at = np.asarray(times, dtype=float) - lead
+    if at.size and (at.min() < t[0] or at.max() > t[-1]):
+        raise MeasurementError("a sample time lies outside the record")
+    return np.interp(at, t, x)
+
+
+def trial_code(target, bit):
+    """Code driven during the trial of one bit of a successive-approximation search."""
+    return ((target >> (bit + 1)) << (bit + 1)) | (1 << bit)
+
+
+def search_errors(t, step, code, target, vdd, clock_period):
+    """Trials whose code differs from the ideal search for target, and the final code.
+
+    The code is read half a clock before each rising edge of step, which shows
+    the decisions of every earlier trial, and once more after the last trial.
+    """
+    edges = rising_edges(t, step, vdd / 2)
+    if edges.size != 6:
+        raise MeasurementError(f"{edges.size} trials found, 6 expected")
+    read = np.round(values_before(t, code, edges, clock_period / 2)).astype(int)
+    final = int(np.round(values_before(t, code, [t[-1]], 0)[0]))
+    expected = [trial_code(target, bit) for bit in range(5, -1, -1)]
+    errors = sum(int(got != want) for got, want in zip(read, expected)) + int(final != target)
+    return errors, final

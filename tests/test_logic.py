@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "verilog_to_spice"
 BUILD = ROOT / "build" / "logic"
 CONVERTER = ROOT / "scripts" / "verilog_to_spice.py"
+# defaults of rtl/calibration.sv, which the gate netlist is built with
+W, S, N = 160, 32, 4
+DONE_EDGE = W + 6 * N + 5 * S + 2
 SUBCKT_LINE = ".subckt calibration vdd vss clk rst_n cmp code5 code4 code3 code2 code1 code0 step cal_en done"
 
 
@@ -63,19 +66,19 @@ def run_testbench(sources, executable, defines=(), parameters=()):
 
 # RTL
 
-@pytest.mark.parametrize("W, S, N", [(32, 32, 4), (8, 5, 2)])
-def test_rtl_testbench(W, S, N):
+@pytest.mark.parametrize("w, s, n", [(W, S, N), (32, 32, 4), (8, 5, 2)])
+def test_rtl_testbench(w, s, n):
     figures, passed, failed = run_testbench(
         [ROOT / "rtl" / "calibration.sv", ROOT / "tb" / "calibration_tb.sv"],
-        BUILD / f"calibration_tb_{W}_{S}_{N}.vvp",
-        parameters=[("W", W), ("S", S), ("N", N)])
+        BUILD / f"calibration_tb_{w}_{s}_{n}.vvp",
+        parameters=[("W", w), ("S", s), ("N", n)])
 
     assert failed == 0 and figures["failures"] == 0
     assert figures["reset_unknowns"] == 0
     assert figures["cases"] == 64
     assert passed == 69
-    assert figures["done_edge"] == W + 6 * N + 5 * S + 2
-    if (W, S, N) == (32, 32, 4):
+    assert figures["done_edge"] == w + 6 * n + 5 * s + 2
+    if (w, s, n) == (32, 32, 4):
         assert figures["done_edge"] == 218
 
 
@@ -101,7 +104,7 @@ def test_gate_level_testbench(gate_netlist):
     assert failed == 0 and figures["failures"] == 0
     assert figures["reset_unknowns"] == 0
     assert passed == 69
-    assert figures["done_edge"] == 218
+    assert figures["done_edge"] == DONE_EDGE
 
 
 def test_gate_netlist_uses_kit_cells_only(gate_netlist):

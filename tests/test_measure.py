@@ -139,3 +139,62 @@ def test_wrdata_reader_rejects_missing_and_short_files(tmp_path):
     garbled.write_text("0 1 0 2\nx y z w\n")
     with pytest.raises(MeasurementError):
         measure.read_wrdata(garbled, 2)
+
+
+def test_second_order_distortion_leaves_fc_in_place():
+    t, x, y = run(section())
+    clean = measure.response(t, x, y, TONES, *WINDOW, TONE_START)
+    # 1% second harmonic at m = 0.5 for a full-scale tone of half of Idc
+    full_scale = 5e-9
+    bent = y + 0.04 * y * y / full_scale
+    distorted = measure.response(t, x, bent, TONES, *WINDOW, TONE_START)
+    assert distorted["fc_hz"] == pytest.approx(clean["fc_hz"], rel=2e-3)
+    assert distorted["q"] == pytest.approx(clean["q"], rel=2e-3)
+
+
+def search_record(target, wrong_trial=None, vdd=1.8, clock=1 / 32768):
+    """Step and code of an ideal search, with one trial's code wrong if asked."""
+    t = np.arange(0, 240 * clock, clock / 20)
+    step = np.zeros_like(t)
+    code = np.full_like(t, 32.0)
+    start = 32 * clock
+    decided = 0
+    for trial, bit in enumerate(range(5, -1, -1)):
+        rise = start + trial * 36 * clock
+        step[(t >= rise) & (t < rise + 4 * clock)] = vdd
+        value = measure.trial_code(target, bit) if trial != wrong_trial else measure.trial_code(target, bit) ^ 1
+        code[(t >= rise - 34 * clock) & (t < rise + 6 * clock)] = value if trial else 32
+        code[t >= rise + 6 * clock] = value
+        decided = (target >> bit) << bit
+    code[t >= start + 5 * 36 * clock + 6 * clock] = decided
+    return t, step, code
+
+
+def test_search_of_known_target_has_no_errors():
+    t, step, code = search_record(45)
+    errors, final = measure.search_errors(t, step, code, 45, 1.8, 1 / 32768)
+    assert (errors, final) == (0, 45)
+
+
+def test_search_counts_a_wrong_trial_and_a_wrong_target():
+    t, step, code = search_record(45, wrong_trial=3)
+    errors, _ = measure.search_errors(t, step, code, 45, 1.8, 1 / 32768)
+    assert errors == 1
+    t, step, code = search_record(45)
+    errors, final = measure.search_errors(t, step, code, 44, 1.8, 1 / 32768)
+    assert final == 45 and errors >= 1
+
+
+def test_search_with_a_missing_trial_fails():
+    t, step, code = search_record(45)
+    step[t > 150 / 32768] = 0
+    with pytest.raises(MeasurementError, match="trials found"):
+        measure.search_errors(t, step, code, 45, 1.8, 1 / 32768)
+
+
+def test_rising_edges_find_rises_only():
+    t = np.linspace(0, 1, 1001)
+    x = np.where((t > 0.25) & (t < 0.5), 1.0, 0.0) + np.where(t > 0.75, 1.0, 0.0)
+    edges = measure.rising_edges(t, x, 0.5)
+    assert edges == pytest.approx([0.2505, 0.7505], abs=1e-3)
+    assert measure.rising_edges(t, 1 - x, 0.5) == pytest.approx([0.5005], abs=1e-3)

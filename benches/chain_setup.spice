@@ -1,0 +1,50 @@
+* whole annlogfilter with its bench equipment, shared by the chain and recal benches
+* The including deck defines vdd, t_tone and the clk and rst_n drivers.
+.include ../circuits/annlogfilter_analog.spice
+.include ../logic/calibration_cosim.spice
+
+* supply, ramped, with a source resistance and local decoupling
+vsup vsup 0 pwl 0 0 100u {vdd}
+rsup vsup vdd 2
+cdec vdd 0 100p
+
+* reference, sunk from the iref pin through a cascoded nMOS mirror of the bench
+iref_bench vdd ref_diode pwl 0 0 100u 20n
+xbench_diode ref_diode ref_diode ref_low 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbench_diode_low ref_low ref_low 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbench_sink iref ref_diode ref_sink 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbench_sink_low ref_sink ref_low 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* clock and reset pins through the source resistance of a pad driver
+rclk clk_source clk 1k
+cclk clk 0 1p
+rrst rst_source rst_n 1k
+crst rst_n 0 1p
+
+* signal: four tones at odd multiples of 50 Hz, each an eighth of Idc, from a
+* bench source with 10 Gohm and 1 pF of output impedance
+iin1 0 sig sin(0 1.25n 50 {t_tone})
+iin2 0 sig sin(0 1.25n 150 {t_tone})
+iin3 0 sig sin(0 1.25n 250 {t_tone})
+iin4 0 sig sin(0 1.25n 350 {t_tone})
+rsig sig 0 10g
+csig sig 0 1p
+vmin sig in 0
+
+* next stage, held at 0.8 V
+vload load 0 0.8
+rload load outm 100k
+cload outm 0 1p
+vmout outm out 0
+
+* code pins loaded by a probe
+ccode5 code5 0 10f
+ccode4 code4 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
+cdone done 0 10f
+
+xanalog vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp annlogfilter_analog
+xlogic vdd 0 clk rst_n cmp code5 code4 code3 code2 code1 code0 step cal_en done calibration_cosim

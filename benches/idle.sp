@@ -1,0 +1,62 @@
+* idle: whole IP calibrating from reset, clock stopped, then supply current
+.include ../circuits/annlogfilter_analog.spice
+.include ../logic/calibration_cosim.spice
+.model calibration_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/calibration.vvp"]
+
+* The search runs in Icarus, which draws no supply current, so a kit-cell copy of
+* the same gate netlist sits on the supply held in reset with its clock low. Its
+* leakage stands in for that of the logic after calibration, in a different state.
+.param tclk = 30.517578u
+.param cycles = 360
+
+* supply, ramped, with a source resistance and local decoupling
+vsup vsup 0 pwl 0 0 100u {vdd}
+rsup vsup vdd 2
+cdec vdd 0 100p
+
+* reference, sunk from the iref pin through a cascoded nMOS mirror of the bench
+iref_bench vdd ref_diode pwl 0 0 100u 20n
+xbench_diode ref_diode ref_diode ref_low 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbench_diode_low ref_low ref_low 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbench_sink iref ref_diode ref_sink 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbench_sink_low ref_sink ref_low 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* clock and reset through the source resistance of a pad driver, 20 ns edges
+vclk clks 0 pulse(0 {vdd} 0.2m 20n 20n {tclk/2 - 20n} {tclk} {cycles})
+rclk clks clk 1k
+cclk clk 0 1p
+vrst rsts 0 pwl 0 0 0.4m 0 0.40002m {vdd}
+rrst rsts rst_n 1k
+crst rst_n 0 1p
+
+* no signal, from a 10 Gohm, 1 pF bench source
+rsig in 0 10g
+csig in 0 1p
+
+* next stage, held at 0.8 V
+vload load 0 0.8
+rload load out 100k
+cload out 0 1p
+
+xanalog vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp annlogfilter_analog
+xlogic vdd 0 clk rst_n cmp code5 code4 code3 code2 code1 code0 step cal_en done calibration_cosim
+
+* leakage stand-in
+rcopy_clk 0 copy_clk 1k
+rcopy_rst 0 copy_rst_n 1k
+rcopy_cmp 0 copy_cmp 1k
+xcopy vdd 0 copy_clk copy_rst_n copy_cmp copy5 copy4 copy3 copy2 copy1 copy0 copy_step copy_cal_en copy_done calibration
+
+.control
+set num_threads=1
+save v(rst_n) v(done) i(vsup)
+tran 5u 12.5m 0 5u
+meas tran t_release when v(rst_n)=0.9 rise=1
+meas tran t_done when v(done)=0.9 rise=1
+let cal_time_ms = (t_done - t_release)*1e3
+print cal_time_ms
+meas tran supply avg i(vsup) from=12m to=12.5m
+let idd_ua = -supply*1e6
+print idd_ua
+.endc
+.end

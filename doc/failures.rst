@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. Figures come from the
+schematic unless an entry says otherwise.
+
+Calibration logic as kit cells in ngspice
+-----------------------------------------
+
+The synthesised search, run as the kit's standard cells at transistor level
+against a behavioural replica, left reset and raised step at 1.07 ms, dropped it
+four clocks later, and then never changed a code bit, so done never rose by
+7.57 ms. ngspice crossed each clock edge in steps of about 2 ns, flop outputs
+moved before the buffered clock had risen and a toggle flop toggled twice. The
+kit cells carry no junction areas or wire loads. Tighter tolerances, gear
+integration and 2 fF on every net did not cure it, and breakpoints through every
+edge fixed the timing but still ended at code 13 against a target of 45.
+
+Fix: the whole-chain and idle benches run the same gate netlist in Icarus through
+ngspice's d_cosim, with a kit buffer at transistor level on the analog side of
+every bridge. The decisions bench shows that this reaches the target of the
+gate-level testbench trial by trial. The idle bench keeps a kit-cell copy of the
+netlist on the supply, held in reset, for the logic's leakage.
+
+Replica output level at 70 C
+----------------------------
+
+Before its step the replica sat at 2.12 Ior at 70 C instead of 2.00 Ior. About
+380 pA of junction leakage flowed into its capacitor node, and the diode of its
+loop ran at a VDS of only 78 mV. The shift devices became series pairs with
+shared drains, and a small n+ diode on the capacitor node draws out about what
+the wells leak in. The level is now 2.024 Ior at tt and 2.035 Ior at 70 C
+(replica bench, ideal bench currents).
+
+Replica carrying more parasitic capacitance than the filter
+-----------------------------------------------------------
+
+The replica had eight filter units of loop device on the same four MIM units as
+each filter capacitor, so its time constant was 18% above C·n·UT/Ior and moved
+differently from the filter's over the MIM corner. Predicted calibration errors
+ran from -6.7% (hot_highcap) to +4.6% (cold_lowcap). Dummy shift-unit gates on
+the filter's capacitor nodes, with the gate on the static cl node, now give both
+the same share of gate capacitance. The spread of core fc times replica
+half-step time is now -2.2% to +1.5% against tt (core and replica benches).
+
+Dummies with the gate on the capacitor node
+-------------------------------------------
+
+A first set of dummies had the gate on the capacitor node and the body at vss.
+They matched the loop devices' VGS only at tt, and fast_hot read 6.8% off. The
+dummies now have channel and body on the capacitor node and the gate on cl.
+
+Replica loop devices of 11,000 um2
+----------------------------------
+
+Sizing the replica's output device for matching put 42 pF of gate on its ior
+node, a pole at 68 us beside a 150 us time constant, and the replica's time
+constant grew 2.4 to 2.9 times. The replica keeps 1,600 um2 and 6,400 um2
+devices for now, and its mismatch budget is open.
+
+Comparator clamp depends on the input node's capacitance
+--------------------------------------------------------
+
+The clamp loop's dominant pole is the capacitance on the comparator input. With
+the replica's 160 um output cascode on the node the clamp step overshoots under
+1%, with a 40 um cascode 8.4% and with 16 um 17%. The replica's cascode stays at
+160 um, and the comparator bench carries the same device on its sink.
+
+DAC off for 2 ms after the supply ramp
+--------------------------------------
+
+In the first whole-chain run the DAC's fan line stayed near vdd until about
+0.8 ms and reached its operating level only at 2 ms, because the sum loop
+slews a few hundred picofarads of gate with a few tens of nanoamps. The first
+trials were decided with the replica and the threshold still off, and the search
+ended at code 9 (176 Hz at tt).
