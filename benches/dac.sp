@@ -1,12 +1,12 @@
 dac6 and bias_mirror at codes 0, 28 and 63, and code steps
 
 * supplies, one ammeter for each block
-vsupply vdd 0 {vdd}
+vsupply vdd 0 dc {vdd} pwl(0 {vdd})
 vbias_supply vdd vdd_bias 0
 vdac_supply vdd vdd_dac 0
 
 * reference sink, bench equipment: an ideal 20 nA into a long cascoded nMOS mirror
-ireference vdd reference_diode 20n
+ireference vdd reference_diode dc 20n pwl(0 20n)
 xbench_diode reference_diode reference_diode reference_low 0 sky130_fd_pr__nfet_01v8 w=4 l=20
 xbench_diode_low reference_low reference_low 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20
 xbench_sink iref reference_diode reference_sink 0 sky130_fd_pr__nfet_01v8 w=4 l=20
@@ -18,7 +18,7 @@ xdac vdd_dac 0 idac cal_en b5 b4 b3 b2 b1 b0 io1 io2 ior ia iab ith is1 is2 isr 
 
 * code and cal_en drivers, 1 kohm and 20 ns edges
 .param edge=20n
-vcal_drive cal_drive 0 dc {vdd}
+vcal_drive cal_drive 0 dc {vdd} pwl(0 {vdd})
 rcal cal_drive cal_en 1k
 ccal cal_en 0 20f
 * code sequence for the transient: one-LSB steps at the typical code, then 16-code steps
@@ -55,10 +55,10 @@ vio2_meter io2_meter 0 0
 vior_meter ior_meter 0 0
 via_meter ia_meter 0 0
 viab_meter iab_meter 0 0
-vith_node ith 0 0.6
-vis1_node is1 0 0.2
-vis2_node is2 0 0.2
-visr_node isr 0 0.2
+vith_node ith 0 dc 0.6 pwl(0 0.6)
+vis1_node is1 0 dc 0.2 pwl(0 0.2)
+vis2_node is2 0 dc 0.2 pwl(0 0.2)
+visr_node isr 0 dc 0.2 pwl(0 0.2)
 
 .control
 set num_threads=1
@@ -201,6 +201,47 @@ if settle_count = 4
 end
 if sink_count = 4
   print sink16_us
+end
+
+* power-up from a supply ramp
+* Supply, reference, cal_en, b5 and the held output nodes all ramp from zero in 100 us, the
+* other bits stay low. Every output must then settle within 0.5% of its value at the end of the run.
+alter @vsupply[pwl] = [ 0 0 100u $high ]
+alter @ireference[pwl] = [ 0 0 100u 20n ]
+alter @vcal_drive[pwl] = [ 0 0 100u $high ]
+alter @vb5_drive[pwl] = [ 0 0 100u $high ]
+alter @vb4_drive[pwl] = [ 0 0 ]
+alter @vb3_drive[pwl] = [ 0 0 ]
+alter @vb2_drive[pwl] = [ 0 0 ]
+alter @vb1_drive[pwl] = [ 0 0 ]
+alter @vb0_drive[pwl] = [ 0 0 ]
+alter @vith_node[pwl] = [ 0 0 100u 0.6 ]
+alter @vis1_node[pwl] = [ 0 0 100u 0.2 ]
+alter @vis2_node[pwl] = [ 0 0 100u 0.2 ]
+alter @visr_node[pwl] = [ 0 0 100u 0.2 ]
+tran 2u 4m
+let io1 = i(vio1_meter)
+let ior = i(vior_meter)
+let ia = i(via_meter)
+let ith = i(vith_node)
+let sink = -i(vis1_node)
+let startup_us = 0
+let startup_count = 0
+foreach output io1 ior ia ith sink
+  let final = -1
+  meas tran final avg $output from=3.9m to=4m
+  let done = -1
+  if final > 0
+    let error = abs($output / final - 1)
+    meas tran done when error=0.005 cross=last from=0 to=4m
+  end
+  if done > 0
+    let startup_us = max(startup_us, done * 1e6)
+    let startup_count = startup_count + 1
+  end
+end
+if startup_count = 5
+  print startup_us
 end
 .endc
 .end
