@@ -2,8 +2,8 @@ lpf2_core: response, leakage and distortion with bench bias currents
 
 vsupply vdd 0 {vdd}
 
-* bias currents, fixed at Io1 = 4 nA and Io2 = 8 nA
-.param io1=4n io2=8n idc=10n
+* bias currents, DAC at its typical code
+.param io1=5.2n io2=10.4n idc=10n
 ib1 vdd b1 {io1}
 ib2 vdd b2 {io2}
 ix1 x1 0 {2*io1}

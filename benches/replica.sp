@@ -3,7 +3,7 @@ lpf1_replica: half-step time against C*n*UT*ln2/Ior with bench currents
 vsupply vdd 0 {vdd}
 
 * replica currents, all from Ior
-.param ior=24n
+.param ior=26n
 iior vdd ior {ior}
 iia vdd ia {2*ior}
 iiab vdd iab {6*ior}

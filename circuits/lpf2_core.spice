@@ -23,8 +23,10 @@ xmd1  in in vss vss  sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=
 * ground unit, diode for Iin - Iout + I1 (5 to 15 nA)
 xm21  d21 in x1 x1   sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401.2 pd=401.2
 * shift unit, carries Io1*Ie/I1, shares the x1 well with xm31
-xm31  b1 b1 x1 x1    sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401.2 pd=401.2
+xm31  b1 b1 x1 x1    sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=42 ps=401.2 pd=400.4
 * shift unit, diode for Io1; gate and source move together, so its gate is not a load on b1
+* Its inner drain stripe is drawn uncontacted at the 0.21 um poly spacing and contacted only at
+* its ends, because the drain junction on b1 leaked 12 pA at 70 C with a contacted 0.29 um stripe.
 xc1a  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xc1b  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xc1c  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
@@ -55,7 +57,7 @@ xmp2  in fb vdd vdd  sky130_fd_pr__pfet_01v8 w=25 l=20 as=7.3 ad=7.3 ps=50.6 pd=
 * stage 2 (lossy)
 xm22  d22 b1 x2 x2   sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401.2 pd=401.2
 * shift unit, carries Io2*I1/Iout, shares the x2 well with xm32
-xm32  b2 b2 x2 x2    sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401.2 pd=401.2
+xm32  b2 b2 x2 x2    sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=42 ps=401.2 pd=400.4
 * shift unit, diode for Io2
 xc2a  x2 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xc2b  x2 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
