@@ -18,11 +18,21 @@ $(LOGIC)/calibration.v: rtl/calibration.sv logic/synth.tcl
 $(LOGIC)/calibration.spice: $(LOGIC)/calibration.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< -o $@
 
-# d_cosim runs the gate netlist in Icarus, which needs a timescale ahead of it
+# d_cosim runs the gate netlist in Icarus. ngspice can step back by a few
+# nanoseconds after Icarus has moved on, and the shim reports that as an error
+# when it exceeds one Icarus tick, so every module, the kit's cells included,
+# is compiled at 10 ns resolution. The kit's files are filtered into a
+# temporary folder for that and left unchanged.
+COSIM_TIMESCALE = `timescale 10ns / 10ns
 $(LOGIC)/calibration.vvp: $(LOGIC)/calibration.v
-	{ echo '`timescale 1ns / 1ps'; cat $<; } > $(LOGIC)/calibration_timescale.v
+	set -e; scratch=$$(mktemp -d); \
+	for file in primitives.v sky130_fd_sc_hd.v; do \
+		sed 's|^`timescale .*|$(COSIM_TIMESCALE)|' $(KIT_VERILOG)/$$file > $$scratch/$$file; \
+	done; \
+	{ echo '$(COSIM_TIMESCALE)'; cat $<; } > $$scratch/calibration.v; \
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s calibration -o $@ \
-		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(LOGIC)/calibration_timescale.v
+		$$scratch/primitives.v $$scratch/sky130_fd_sc_hd.v $$scratch/calibration.v; \
+	rm -rf $$scratch
 
 test: logic
 	$(PYTHON) -m pytest -q tests

@@ -6,8 +6,8 @@
 * finish, and the tones start when it stops. The configuration gives chain_post.py
 * the same tone start.
 .param tclk = 30.517578u
-.param cycles = 360
-.param t_tone = 11.2m
+.param cycles = 345
+.param t_tone = 10.8m
 
 vclk clk_source 0 pulse(0 {vdd} 0.2m 20n 20n {tclk/2 - 20n} {tclk} {cycles})
 vrst rst_source 0 pwl 0 0 0.4m 0 0.40002m {vdd}
@@ -15,17 +15,17 @@ vrst rst_source 0 pwl 0 0 0.4m 0 0.40002m {vdd}
 .control
 set num_threads=1
 save v(rst_n) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vmin) i(vmout)
-tran 5u 41.2m 0 5u
+tran 5u 40.8m 0 5u
 meas tran t_release when v(rst_n)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 let cal_time_ms = (t_done - t_release)*1e3
 print cal_time_ms
-meas tran c5 find v(code5) at=11.1m
-meas tran c4 find v(code4) at=11.1m
-meas tran c3 find v(code3) at=11.1m
-meas tran c2 find v(code2) at=11.1m
-meas tran c1 find v(code1) at=11.1m
-meas tran c0 find v(code0) at=11.1m
+meas tran c5 find v(code5) at=10.7m
+meas tran c4 find v(code4) at=10.7m
+meas tran c3 find v(code3) at=10.7m
+meas tran c2 find v(code2) at=10.7m
+meas tran c1 find v(code1) at=10.7m
+meas tran c0 find v(code0) at=10.7m
 let code = (c5 gt 0.9)*32+(c4 gt 0.9)*16+(c3 gt 0.9)*8+(c2 gt 0.9)*4+(c1 gt 0.9)*2+(c0 gt 0.9)
 print code
 let iin_a = i(vmin)

@@ -4,7 +4,7 @@
 
 .param tclk = 30.517578u
 .param t_release = 100.25u
-.param cycles = 360
+.param cycles = 345
 .param tau_fast = {3.5 * tclk / ln(2)}
 .param tau_slow = {4.5 * tclk / ln(2)}
 
@@ -40,7 +40,7 @@ xsearch vdd half clk rst_n code search target=45
 .control
 set num_threads=1
 save v(rst_n) v(code) v(xsearch.step) v(xsearch.done)
-tran 1u 11.5m 0 1u
+tran 1u 11m 0 1u
 linearize v(rst_n) v(code) v(xsearch.step) v(xsearch.done)
 wrdata decisions.dat v(rst_n) v(code) v(xsearch.step) v(xsearch.done)
 .endc

@@ -7,7 +7,7 @@
 * the same gate netlist sits on the supply held in reset with its clock low. Its
 * leakage stands in for that of the logic after calibration, in a different state.
 .param tclk = 30.517578u
-.param cycles = 360
+.param cycles = 345
 
 * supply, ramped, with a source resistance and local decoupling
 vsup vsup 0 pwl 0 0 100u {vdd}
@@ -50,13 +50,13 @@ xcopy vdd 0 copy_clk copy_rst_n copy_cmp copy5 copy4 copy3 copy2 copy1 copy0 cop
 .control
 set num_threads=1
 save v(rst_n) v(done) i(vsup)
-tran 5u 12.5m 0 5u
+tran 5u 12m 0 5u
 meas tran t_release when v(rst_n)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 let cal_time_ms = (t_done - t_release)*1e3
 print cal_time_ms
-meas tran supply avg i(vsup) from=12m to=12.5m
-let idd_ua = -supply*1e6
-print idd_ua
+let supply = i(vsup)
+linearize supply
+wrdata idle.dat supply
 .endc
 .end

@@ -153,3 +153,27 @@ def search_errors(t, step, code, target, vdd, clock_period):
     expected = [trial_code(target, bit) for bit in range(5, -1, -1)]
     errors = sum(int(got != want) for got, want in zip(read, expected)) + int(final != target)
     return errors, final
+
+
+def supply_current(t, i_source, start, stop, settled_percent=2.0):
+    """Mean current drawn from a supply between start and stop, in amperes.
+
+    ngspice gives a source's current flowing into its positive terminal, so a
+    load reads negative; the result is the current delivered to the load. The
+    mean of each half of the window must agree within settled_percent, so a
+    supply that is still settling is not read as idle.
+    """
+    t, i_source = _check(t, i_source)
+    tw, iw = _window(t, i_source, start, stop)
+    if tw.size < 4:
+        raise MeasurementError("too few points in the window")
+    delivered = -iw
+    middle = 0.5 * (start + stop)
+    first = np.trapezoid(delivered[tw <= middle], tw[tw <= middle]) / (tw[tw <= middle][-1] - tw[0])
+    second = np.trapezoid(delivered[tw >= middle], tw[tw >= middle]) / (tw[-1] - tw[tw >= middle][0])
+    mean = float(np.trapezoid(delivered, tw) / (tw[-1] - tw[0]))
+    if mean <= 0:
+        raise MeasurementError(f"the supply delivers {mean:g} A, not a load current")
+    if abs(first - second) > settled_percent / 100 * mean:
+        raise MeasurementError(f"supply current moves from {first:g} to {second:g} A across the window")
+    return mean

@@ -3,7 +3,8 @@
 .subckt dac6 vdd vss idac cal_en b5 b4 b3 b2 b1 b0 io1 io2 ior ia iab ith is1 is2 isr
 
 * Ior = ratio x Io1, and Ia, Ib, Ith and Isr scale with it
-.param ratio=5
+* The ratio comes from the typical whole-chain run, which calibrated to 243.8 Hz at 5.
+.param ratio=4.875
 
 * reference stack
 xreference reference_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=120 l=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 15 units of 8/8, one LSB (0.667 nA) each at idac = 10 nA, so code 28 gives Io1 = 5.2 nA
@@ -167,6 +168,24 @@ xis1 is1 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=12 ad=13.92 as=13.92 p
 xis2 is2 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 units
 xisr isr_on sink_gate vss vss sky130_fd_pr__nfet_01v8 w={48*ratio} l=12 ad={13.92*ratio} as={13.92*ratio} pd={96*ratio+0.58} ps={96*ratio+0.58} $ 4 units for each unit of ratio
 xisr_switch isr cal_en isr_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up
+* After a supply ramp the fan line sits near vdd while the reference line comes up, and the
+* cascode line, pulled down by its 2.7 nA bias alone, stayed high for 2 ms. With the cascodes off
+* the sum diode never reached the loop, so the fan line overshot far below its final level and came
+* back only at the pull-up's slew. We compare one unit on the fan line with one LSB. While the unit
+* carries less (fan line more than about 40 mV above its final level), start is high: the cascode
+* line is pulled to ground, the error drive gets 9 times more gain, and the sink lines are pulled
+* up. At rest the comparison costs one LSB and the pull-ups leak pA.
+xstart_sense start_sense fan vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.88 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ a unit's W/L, short to keep start_sense light
+xstart_reference start_sense reference_source vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 LSB
+xstart_n start start_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_p start start_sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_cascode cascode start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstart_drive fan error_copy start_drive vss sky130_fd_pr__nfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xstart_drive_switch start_drive start vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstart_sink_bias sink_bias start_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstart_sink sink_gate start_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wiring, estimated
 cwire_fan fan vss 2p

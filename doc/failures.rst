@@ -70,7 +70,49 @@ DAC off for 2 ms after the supply ramp
 --------------------------------------
 
 In the first whole-chain run the DAC's fan line stayed near vdd until about
-0.8 ms and reached its operating level only at 2 ms, because the sum loop
-slews a few hundred picofarads of gate with a few tens of nanoamps. The first
-trials were decided with the replica and the threshold still off, and the search
-ended at code 9 (176 Hz at tt).
+0.8 ms, reached its operating level only at 2 ms, overshot by 0.1 V and then
+recovered at the 43 mV/ms that its 10 nA pull-up allows. The first trials were
+decided with the replica and the threshold still off, and the search ended at
+code 9 (176 Hz at tt). Three causes were found. The 2.7 nA cascode bias held the
+cascodes off for about 2 ms, so the sum diode never closed the loop. The
+reference line was slewed by 10 nA into about 25 pF. The fan line was slewed by
+about 200 nA of error drive.
+
+Fix: a start detector (a short pMOS with a fan unit's W/L against one LSB)
+pulls the cascode line to ground, adds nine times the error drive and pulls the
+sink lines up while the fan line is more than about 40 mV above its final
+level, and a boost in bias_mirror adds about 50 nA to idac until the reference
+line is within about 60 mV of its final level. The DAC bench's start-up run now
+settles within 0.5% in 1,110 to 1,155 us at the five corners. The start
+detector's node floats for a few hundred microseconds before the reference is
+up, which lets is1 peak at 0.54 uA during start-up at tt.
+
+DAC sum loop ringing and slow recovery
+--------------------------------------
+
+The first cut's sum loop rang at 65% after one LSB, because the error current
+was mirrored into the pull-up bias as well. With that path removed, a loop gain
+of 5 over 10 nA of pull-up still overshot 20 to 28%, because the pole at the sum
+node follows the error current. A 16-code step down overshot about 40%, because
+the error diode turned off and the sum node flew up by 0.5 V.
+
+Fix: a loop gain of 3, and a pMOS clamp that catches the sum node about 80 mV
+above rest. One-LSB overshoot is now under 1% and a 16-code step settles within
+0.1% in 236 to 258 us (DAC bench, five corners).
+
+Sinks at 1.93 to 1.97 times their reference
+-------------------------------------------
+
+The sink reference diode ran at a VDS of 0.45 V and the sinks at 0.2 V, and
+these weak-inversion nMOS gain about 10% per volt of VDS at any length. A
+cascode on the reference, biased by a narrow diode, brought the ratios to 1.98
+to 2.02.
+
+Search settled on the replica's residue
+---------------------------------------
+
+With a settle of 16 clocks (488 us) after each trial, the replica returned to
+only about 2.16 Ior before the next step, because its time constant is about
+170 us. Each crossing came about 4% early and the chain calibrated to 235 Hz at
+tt. The settle S is 32 clocks (977 us, about 5.7 time constants), set by the
+replica's return and not by the DAC, which settles in a quarter of that.

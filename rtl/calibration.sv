@@ -7,7 +7,7 @@
 `timescale 1ns / 1ps
 
 module calibration #(
-    parameter int W = 160,
+    parameter int W = 144,
     parameter int S = 32,
     parameter int N = 4
 ) (

@@ -3,7 +3,7 @@
 
 module calibration_tb;
 
-    parameter int W = 160;
+    parameter int W = 144;
     parameter int S = 32;
     parameter int N = 4;
 

@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "verilog_to_spice"
 BUILD = ROOT / "build" / "logic"
 CONVERTER = ROOT / "scripts" / "verilog_to_spice.py"
 # defaults of rtl/calibration.sv, which the gate netlist is built with
-W, S, N = 160, 32, 4
+W, S, N = 144, 32, 4
 DONE_EDGE = W + 6 * N + 5 * S + 2
 SUBCKT_LINE = ".subckt calibration vdd vss clk rst_n cmp code5 code4 code3 code2 code1 code0 step cal_en done"
 

@@ -198,3 +198,29 @@ def test_rising_edges_find_rises_only():
     edges = measure.rising_edges(t, x, 0.5)
     assert edges == pytest.approx([0.2505, 0.7505], abs=1e-3)
     assert measure.rising_edges(t, 1 - x, 0.5) == pytest.approx([0.5005], abs=1e-3)
+
+
+def test_supply_current_reads_the_load_current():
+    t = np.linspace(0, 12.5e-3, 2501)
+    i_source = np.full_like(t, -0.25e-6)
+    assert measure.supply_current(t, i_source, 12e-3, 12.5e-3) == pytest.approx(0.25e-6, rel=1e-9)
+    assert measure.supply_current(t, 2 * i_source, 12e-3, 12.5e-3) == pytest.approx(0.5e-6, rel=1e-9)
+
+
+def test_supply_current_of_the_wrong_sign_fails():
+    t = np.linspace(0, 12.5e-3, 2501)
+    with pytest.raises(MeasurementError, match="not a load"):
+        measure.supply_current(t, np.full_like(t, 0.25e-6), 12e-3, 12.5e-3)
+
+
+def test_supply_current_still_settling_fails():
+    t = np.linspace(0, 12.5e-3, 2501)
+    falling = -0.25e-6 * (1 + np.exp(-(t - 11e-3) / 1e-3))
+    with pytest.raises(MeasurementError, match="moves"):
+        measure.supply_current(t, falling, 12e-3, 12.5e-3)
+
+
+def test_supply_current_outside_the_record_fails():
+    t = np.linspace(0, 10e-3, 2001)
+    with pytest.raises(MeasurementError, match="not inside"):
+        measure.supply_current(t, np.full_like(t, -1e-7), 12e-3, 12.5e-3)
