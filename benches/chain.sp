@@ -15,7 +15,7 @@ vrst rst_source 0 pwl 0 0 0.4m 0 0.40002m {vdd}
 .control
 set num_threads=1
 save v(rst_n) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vmin) i(vmout)
-tran 5u 40.8m 0 5u
+tran 5u 40.9m 0 5u
 meas tran t_release when v(rst_n)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 let cal_time_ms = (t_done - t_release)*1e3

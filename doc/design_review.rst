@@ -5,7 +5,7 @@ The plan was reviewed before design by reading and hand calculation, and a secon
 reading followed. Each finding below is a case that failed on paper, what it
 would cost, what changed in the plan and the circuits, and the test or run that
 now covers it with the figure it gave. Figures come from the schematic; a run
-named "pending" has not been made yet, and signoff/pending says why.
+named "pending" has not been made yet, and the list of open items says why.
 
 .. list-table::
    :header-rows: 1
@@ -24,15 +24,19 @@ named "pending" has not been made yet, and signoff/pending says why.
      - The replica's own output pulls Ir from the comparator node, and the
        replica runs at Ia, Ib and Ith of 2, 8 and 5 Ior.
      - Replica bench with ideal bench currents: tau_ratio 1.145 to 1.211 over
-       the five corners. Chain: RESULT_1
+       the five corners. Chain bench: codes 18 (cold_lowcap) to 51
+       (hot_highcap), fc 245.2 to 254.6 Hz at the five corners.
    * - 2
      - A 1,500 to 2,000 um2 gate on a node carrying Io1 put a pole at 4 to 9 fc,
        and Q rose to 0.80 to 0.87.
      - blocks q, stability
      - C of 100 pF, gates on moving non-capacitor nodes kept to about 1,000 um2,
        large gates on the capacitor nodes.
-     - Core bench: Q 0.704 to 0.714 at the five corners. Step bench: RESULT_2.
-       Pole list: pending.
+     - Core bench: Q 0.704 to 0.714 at the five corners. Step bench: overshoot 3.8 to
+       4.1% at the five corners. Pole list, from a rational fit of the core's
+       .ac response (Replica and filter core runs): two poles below 40 fc at tt, fast_hot and
+       cold_lowcap (3.0 to 3.7 kHz and 7.7 to 9.6 kHz), each beside a zero
+       that mostly cancels it, so the 40 fc rule is not met and is listed.
    * - 3
      - The replica's input diode delayed the step by 20 to 47 us, a delay that
        scales with n·UT and not with the replica's time constant.
@@ -64,7 +68,7 @@ named "pending" has not been made yet, and signoff/pending says why.
      - blocks thd, fc, q
      - fc and Q from magnitudes at four tones, each running 10 ms before its
        window; THD over the last three of four 50 Hz cycles.
-     - Unit tests of the measurement code (tests/test_measure.py): ideal
+     - Unit tests of the measurement code: ideal
        section within 0.1%, a pole at 10 fc, a missing lead-in that fails.
    * - 7
      - Each isolated p-well leaked 5 to 7 pA into its source node at 70 C, and
@@ -81,7 +85,8 @@ named "pending" has not been made yet, and signoff/pending says why.
      - costs CI time
      - The chain runs the logic through d_cosim; thd and noise find their code
        by .ac search without the logic.
-     - One chain run at tt takes RESULT_8 of CPU; CI time RESULT_CI.
+     - One chain run at tt takes about 110 s of CPU; the whole
+       sign-off in CI is recorded in the closing note of each landing.
    * - 9
      - The replica's loop devices were 1,000 um2, so its gain error reached 4.2%
        of fc at 3 sigma.
@@ -98,7 +103,8 @@ named "pending" has not been made yet, and signoff/pending says why.
      - blocks fc
      - Ith is sourced into the comparator node by the DAC and the replica's
        nMOS output pulls Ir out of it directly.
-     - Comparator bench (clamp overshoot under 1%) and chain: RESULT_10
+     - Comparator bench: clamp overshoot 0.48 to 0.84%. Chain
+       bench: 254.6 Hz at cold_lowcap and 248.2 Hz at hot_highcap.
    * - 11
      - After done the replica's nodes discharge, and a short reset let the
        first trial be decided before the replica had started, so the MSB was
@@ -106,8 +112,11 @@ named "pending" has not been made yet, and signoff/pending says why.
      - blocks fc, cal_time
      - cal_en high from reset, W set from a start-up run at the corner with the
        lowest Ior and twice what it needs.
-     - Start-up run: RESULT_11. Recalibration run (recal bench, a 20 us reset
-       5 ms after done): RESULT_11B
+     - Startup bench (supply ramp, reset state, five corners): the
+       replica path settles in 1.64 to 1.89 ms against half the wait, 2.19 ms,
+       a row of the project's own. Recal bench (a 20 us reset 5 ms after done):
+       the second search ends on the same code as the first at every corner
+       (18 to 51), and 249.8 Hz at tt.
    * - 12
      - Test tones at 50, 200, 250 and 300 Hz mixed in second order onto each
        other, so 1% THD could move the fc reading by about 1%.

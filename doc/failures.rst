@@ -116,3 +116,17 @@ only about 2.16 Ior before the next step, because its time constant is about
 170 us. Each crossing came about 4% early and the chain calibrated to 235 Hz at
 tt. The settle S is 32 clocks (977 us, about 5.7 time constants), set by the
 replica's return and not by the DAC, which settles in a quarter of that.
+
+Icarus behind ngspice after a rejected step
+-------------------------------------------
+
+In the first full sign-off run, five of the ten mismatch samples of the chain
+and one corner of each of the chain, recalibration and decisions benches were
+voided by "time reversal in Icarus Shim VPI" messages. ngspice rejected an
+analog step after the Icarus side had already advanced, by 40 ps to 1.9 ns, and
+the shim reports any step back longer than one Icarus tick, which the kit's
+cell models set to 1 ps. The co-simulation image is now compiled with every
+module, the kit's cells included, at 10 ns resolution, so such a step back
+stays within one tick. The logic's own delays are then 10 ns a cell, which
+moves the replica's crossing against the sampling edge by about 0.02% of its
+half-step time.

@@ -30,8 +30,8 @@ Q = 0.707 from a device ratio.
 | lpf2_core | circuits/lpf2_core.spice | the filter, two integrators with C = 100 pF each |
 | lpf1_replica | circuits/lpf1_replica.spice | first-order copy of the lossy integrator, stepped from 2 Ior to 8 Ior during calibration |
 | cur_comparator | circuits/cur_comparator.spice | compares the replica's output with Ith = 5 Ior at a clamped node |
-| dac6 | circuits/dac6.spice | 6-bit binary-weighted current DAC and its cascoded pMOS fan-out |
-| bias_mirror | circuits/bias_mirror.spice | cascoded pMOS mirror of iref for the DAC, Idc and the core's cascode bias |
+| dac6 | circuits/dac6.spice | 6-bit binary-weighted current DAC, its sum loop and cascoded pMOS fan-out, with a start detector that speeds the fan line up after power-up |
+| bias_mirror | circuits/bias_mirror.spice | cascoded pMOS mirror of iref for the DAC, Idc and the core's cascode bias, with a boost of the DAC reference until it is near its final level |
 | calibration | rtl/calibration.sv | the search, synthesised to sky130_fd_sc_hd by logic/synth.tcl |
 | analog top | circuits/annlogfilter_analog.spice | the five blocks wired, code pins exposed |
 | whole IP | circuits/annlogfilter.spice | analog top and the logic netlist |
@@ -47,12 +47,48 @@ Q = 0.707 from a device ratio.
 | clk, rst_n | in | 32.768 kHz clock and asynchronous reset; the clock may stop after done |
 | done, code[5:0] | out | calibration finished, and the code it chose |
 
-Calibration starts when rst_n is released and takes W + 6·N + 5·S + 2 clocks.
+Calibration starts when rst_n is released and takes W + 6·N + 5·S + 2 = 330
+clocks (10.07 ms), with a wait W of 144 clocks for the replica path to start, a
+step of N = 4 clocks and a settle S of 32 clocks for the replica to return to Ia.
 A reset after done starts a fresh calibration.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from
+one `signoff run signoff/annlogfilter.toml` of this revision; the bench and the
+corners are named beside each. The five corners are tt, slow_cold, fast_hot,
+cold_lowcap and hot_highcap, and the mismatch run is ten fixed-seed samples at
+tt.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| corner frequency after calibration | 237.5 to 262.5 Hz | 245.2 to 254.6 Hz (tt 249.8 Hz, code 31) | chain bench, five corners |
+| corner frequency, mismatch | 237.5 to 262.5 Hz | 244.0 to 254.7 Hz | chain bench, ten samples at tt |
+| corner frequency after a recalibration | 237.5 to 262.5 Hz | 249.8 Hz at tt; at every corner the same code as the first calibration | recal bench, five corners |
+| Q | 0.6364 to 0.7778 | 0.689 to 0.713 | chain bench, five corners and ten samples |
+| passband gain | -1 to +1 dB | -0.01 to 0.51 dB | chain bench, five corners and ten samples |
+| calibration time | 12 ms | 10.05 ms | chain bench, five corners |
+| THD, 50 Hz, m = 0.5 | 1% | 0.79% | thd bench, tt |
+| dynamic range | 48 dB | 51.9 dB (noise from .noise, 0.5 to 250 Hz) | noise bench, tt |
+| supply current after calibration | 1 uA | 0.234 uA (logic leakage from a kit-cell copy held in reset) | idle bench, tt |
+| step overshoot | 10% | 3.8 to 4.1% | step bench, five corners |
+| DAC span below and above code 28 | 35% each | 37.1% and 46.4% | dac bench, five corners |
+| DAC one-LSB overshoot | 10% | 0.3 to 1.2% | dac bench, five corners |
+| comparator clamp overshoot | 10% | 0.48 to 0.84% | comparator bench, five corners |
+| logic testbench | 0 failures, 64 cases, 0 unknowns after reset | 0, 64, 0 | logic bench (Icarus, RTL and gate netlist) |
+| search decisions in ngspice | 0 wrong trials | 0 | decisions bench, five corners |
+| replica start-up | 2.19 ms (half the wait) | 1.64 to 1.89 ms | startup bench, five corners |
+| model against transistors | 3% | not built | pending |
+| flow slack and routing | 0 | not built | pending |
+
+The calibration logic runs in the chain, recal, idle and decisions benches as
+the synthesised gate netlist in Icarus through ngspice's d_cosim, with a kit
+buffer at transistor level on the analog side of every bridge, because the
+kit's cells at transistor level did not reproduce the gate-level decisions in
+ngspice. In the idle bench a kit-cell copy of the same netlist, held in reset,
+sits on the supply and stands in for the logic's leakage after calibration.
+
+One chain run at tt takes about 110 s of CPU.
 
 ## Using it
 
@@ -69,6 +105,7 @@ with d_cosim and Icarus's ivlng, Yosys with read_slang, Icarus Verilog, and the
 sky130A kit under $PDK_ROOT. Python 3 needs numpy, scipy and pytest
 (requirements.txt).
 
-Open items, with their reasons, are in signoff/pending. Design failures met so
-far are in doc/failures.rst, and the findings of the plan's review with the run
-that covers each are in doc/design_review.rst.
+Open items, with their reasons, are in signoff/pending, which CI prints. The
+notes on design failures met so far, the table of the plan's review with the
+run that covers each finding, and the block runs of the replica and the core
+are in doc/.
