@@ -3,7 +3,7 @@
 
 .param tclk = 30.517578u
 .param t_release = 100.25u
-.param t_clock_stop = 6.967m
+.param t_clock_stop = 10.4m
 .param target = 45
 .param tau_fast = {3.5 * tclk / ln(2)}
 .param tau_slow = {4.5 * tclk / ln(2)}
@@ -48,7 +48,7 @@ cload_done done 0 50f
 .control
 set num_threads=1
 save clk rst_n cmp step cal_en done half code_value i(vsupply)
-tran 0.5u 7.57m
+tran 0.5u 11m
 
 let release_time = -1
 let done_time = -1
@@ -67,11 +67,11 @@ if done_time > 0 and cal_en_time > 0
   echo "cal_en_lag_ns = $&cal_en_lag_ns"
 end
 
-* code and idle current after the clock has stopped at 6.967 ms
+* code and idle current after the clock has stopped at 10.4 ms
 let final_code = -1
 let idle = 1
-meas tran final_code find v(code_value) at = 7.56m
-meas tran idle avg i(vsupply) from = 7.27m to = 7.57m
+meas tran final_code find v(code_value) at = 10.99m
+meas tran idle avg i(vsupply) from = 10.7m to = 11m
 if final_code >= 0
   echo "final_code = $&final_code"
 end

@@ -86,7 +86,7 @@ named "pending" has not been made yet, and the list of open items says why.
      - The chain runs the logic through d_cosim; thd and noise find their code
        by .ac search without the logic.
      - One chain run at tt takes about 110 s of CPU; the whole
-       sign-off in CI is recorded in the closing note of each landing.
+       sign-off takes about 26 minutes on 8 cores, led by the idle bench.
    * - 9
      - The replica's loop devices were 1,000 um2, so its gain error reached 4.2%
        of fc at 3 sigma.
@@ -116,7 +116,7 @@ named "pending" has not been made yet, and the list of open items says why.
        replica path settles in 1.64 to 1.89 ms against half the wait, 2.19 ms,
        a row of the project's own. Recal bench (a 20 us reset 5 ms after done):
        the second search ends on the same code as the first at every corner
-       (18 to 51), and 249.8 Hz at tt.
+       (18 to 51), 245.2 to 254.6 Hz.
    * - 12
      - Test tones at 50, 200, 250 and 300 Hz mixed in second order onto each
        other, so 1% THD could move the fc reading by about 1%.

@@ -64,7 +64,7 @@ tt.
 |---|---|---|---|
 | corner frequency after calibration | 237.5 to 262.5 Hz | 245.2 to 254.6 Hz (tt 249.8 Hz, code 31) | chain bench, five corners |
 | corner frequency, mismatch | 237.5 to 262.5 Hz | 244.0 to 254.7 Hz | chain bench, ten samples at tt |
-| corner frequency after a recalibration | 237.5 to 262.5 Hz | 249.8 Hz at tt; at every corner the same code as the first calibration | recal bench, five corners |
+| corner frequency after a recalibration | 237.5 to 262.5 Hz | 245.2 to 254.6 Hz, the same code as the first calibration at every corner | recal bench, five corners |
 | Q | 0.6364 to 0.7778 | 0.689 to 0.713 | chain bench, five corners and ten samples |
 | passband gain | -1 to +1 dB | -0.01 to 0.51 dB | chain bench, five corners and ten samples |
 | calibration time | 12 ms | 10.05 ms | chain bench, five corners |
@@ -88,7 +88,9 @@ kit's cells at transistor level did not reproduce the gate-level decisions in
 ngspice. In the idle bench a kit-cell copy of the same netlist, held in reset,
 sits on the supply and stands in for the logic's leakage after calibration.
 
-One chain run at tt takes about 110 s of CPU.
+One chain run at tt takes about 110 s of CPU. The whole sign-off takes about
+26 minutes on 8 cores, most of it the idle bench, whose kit-cell copy of the
+logic costs about 21 minutes of CPU.
 
 ## Using it
 
