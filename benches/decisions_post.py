@@ -3,25 +3,20 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasurementError, read_wrdata, search_errors
+from measure import read_wrdata, run_post, search_errors
 
 TARGET = 45
 CLOCK_PERIOD_S = 1 / 32768
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        t, _, code, step, _ = read_wrdata(os.path.join(folder, "decisions.dat"), 4)
-        errors, final = search_errors(t, step, code, TARGET, vdd, CLOCK_PERIOD_S)
-    except MeasurementError as error:
-        print(f"decisions_post: {error}", file=sys.stderr)
-        return 1
-    print(f"final_code = {final}")
-    print(f"decision_errors = {errors}")
-    return 0
+def figures(folder):
+    if "SIGNOFF_VDD" not in os.environ:
+        raise ValueError("SIGNOFF_VDD is not set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    t, _, code, step, _ = read_wrdata(os.path.join(folder, "decisions.dat"), 4)
+    errors, final = search_errors(t, step, code, TARGET, vdd, CLOCK_PERIOD_S)
+    return {"final_code": final, "decision_errors": errors}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("decisions_post", figures))

@@ -177,3 +177,17 @@ def supply_current(t, i_source, start, stop, settled_percent=2.0):
     if abs(first - second) > settled_percent / 100 * mean:
         raise MeasurementError(f"supply current moves from {first:g} to {second:g} A across the window")
     return mean
+
+
+def run_post(label, compute):
+    """Print the figures that compute(run folder) returns, or its error; the exit status for a post script."""
+    import os
+    import sys
+    try:
+        figures = compute(os.environ.get("SIGNOFF_DIR", "."))
+    except (MeasurementError, ValueError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

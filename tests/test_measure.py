@@ -224,3 +224,15 @@ def test_supply_current_outside_the_record_fails():
     t = np.linspace(0, 10e-3, 2001)
     with pytest.raises(MeasurementError, match="not inside"):
         measure.supply_current(t, np.full_like(t, -1e-7), 12e-3, 12.5e-3)
+
+
+def test_post_prints_figures_and_fails_on_a_measurement_error(capsys):
+    assert measure.run_post("test_post", lambda folder: {"fc_hz": 249.75, "q": 0.7071}) == 0
+    assert capsys.readouterr().out.splitlines() == ["fc_hz = 249.75", "q = 0.7071"]
+
+    def broken(folder):
+        raise MeasurementError("no tones")
+
+    assert measure.run_post("test_post", broken) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "test_post: no tones" in captured.err
