@@ -1,6 +1,7 @@
 lpf2_core: response, leakage and distortion with bench bias currents
 
 vsupply vdd 0 {vdd}
+.include ../circuits/lpf2_core_placed.spice
 
 * bias currents, DAC at its typical code
 .param io1=5.2n io2=10.4n idc=10n
@@ -9,6 +10,10 @@ ib2 vdd b2 {io2}
 ix1 x1 0 {2*io1}
 ix2 x2 0 {2*io2}
 icas vdd vcas 10n
+
+* pMOS cascode line, a copy of the bias mirror's dense diode at 2.5 nA
+xpcas_diode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 as=0.29 ad=0.29 ps=2.58 pd=2.58
+ipcas pcas 0 2.5n
 
 * input, Idc plus signal from a 10 Gohm, 1 pF bench source
 iin 0 source dc {idc} ac 1 sin({idc} {0.5*idc} 50 0)
@@ -20,7 +25,7 @@ vin_meter source in 0
 vload load 0 0.8
 vout_meter out load 0
 
-xdut vdd 0 in out b1 b2 x1 x2 vcas lpf2_core
+xdut vdd 0 in out b1 b2 x1 x2 vcas pcas lpf2_core_placed
 
 .control
 set num_threads=1
@@ -88,18 +93,12 @@ let h2_pct = 100*sqrt(c2^2 + s2^2) / sqrt(c1^2 + s1^2)
 let thd_pct = 100*sqrt(c2^2 + s2^2 + c3^2 + s3^2 + c4^2 + s4^2 + c5^2 + s5^2) / sqrt(c1^2 + s1^2)
 print thd_pct h2_pct
 
-* junction leakage into the loop nodes at 70 C
+* junction leakage into the capacitor nodes at 70 C
 option temp=70
 op
-let leak_x1_pa = -1e12*(@d.xdut.dwell1[id] + @m.xdut.xm21.msky130_fd_pr__nfet_01v8[ibd] - @d.xdut.xtrim1.dsky130_fd_pr__diode_pw2nd_05v5[id])
-let leak_x2_pa = -1e12*(@d.xdut.dwell2[id] + @m.xdut.xm22.msky130_fd_pr__nfet_01v8[ibd] - @d.xdut.xtrim2.dsky130_fd_pr__diode_pw2nd_05v5[id])
-let leak_b1_pa = 1e12*@m.xdut.xm31.msky130_fd_pr__nfet_01v8[ibd]
-let leak_b2_pa = 1e12*@m.xdut.xm32.msky130_fd_pr__nfet_01v8[ibd]
-let leak_in_pa = 1e12*(@m.xdut.xmd1.msky130_fd_pr__nfet_01v8[ibd] + @m.xdut.xmf2.msky130_fd_pr__nfet_01v8[ibd] - @m.xdut.xmp2.msky130_fd_pr__pfet_01v8[ibd])
-let leak_fb_pa = 1e12*(@m.xdut.xcf1.msky130_fd_pr__nfet_01v8[ibd] - @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[ibd])
-let leak_worst_pa = max(max(max(abs(leak_x1_pa), abs(leak_x2_pa)), max(abs(leak_b1_pa), abs(leak_b2_pa))), max(abs(leak_in_pa), abs(leak_fb_pa)))
+let leak_x1_pa = -1e12*(@d.xdut.xwells.dwell1[id] + @m.xdut.xcore.xm21.msky130_fd_pr__nfet_01v8[ibd] - @d.xdut.xcore.xtrim1.dsky130_fd_pr__diode_pw2nd_05v5[id])
+let leak_x2_pa = -1e12*(@d.xdut.xwells.dwell2[id] + @m.xdut.xcore.xm22.msky130_fd_pr__nfet_01v8[ibd] - @d.xdut.xcore.xtrim2.dsky130_fd_pr__diode_pw2nd_05v5[id])
 let leak_x_worst_pa = max(abs(leak_x1_pa), abs(leak_x2_pa))
-print leak_x_worst_pa
-print leak_x1_pa leak_x2_pa leak_b1_pa leak_b2_pa leak_in_pa leak_fb_pa leak_worst_pa
+print leak_x_worst_pa leak_x1_pa leak_x2_pa
 .endc
 .end

@@ -1,6 +1,6 @@
 * cascoded pMOS bias mirror
 
-.subckt bias_mirror vdd vss iref idac idc icas
+.subckt bias_mirror vdd vss iref idac idc icas cascode
 
 * reference, unit 50/2 (5 nA, about 0.1 nA per square)
 xreference reference_source iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ 4 units for iref = 20 nA

@@ -15,11 +15,11 @@
 * The loop gain is (S_diode*S_shift)/(S_shift*S_ground) = 1 because both pairs use
 * the same units. Every p-well is tied to its source; deep n-well to vdd.
 
-.subckt lpf2_core vdd vss in out b1 b2 x1 x2 vcas
+.subckt lpf2_core vdd vss in out b1 b2 x1 x2 vcas pcas
 .param dummy_w=800
 
 * stage 1 (lossless), input summing node "in"
-xmd1  in in vss vss  sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xmd1  in in vss vss  sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.6 pd=80.6
 * ground unit, diode for Iin - Iout + I1 (5 to 15 nA)
 xm21  d21 in x1 x1   sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401.2 pd=401.2
 * shift unit, carries Io1*Ie/I1, shares the x1 well with xm31
@@ -47,11 +47,13 @@ xdum2c  x2 cl x2 x2  sky130_fd_pr__nfet_01v8 w={dummy_w} l=2 as={0.145*dummy_w} 
 xdum2d  x2 cl x2 x2  sky130_fd_pr__nfet_01v8 w={dummy_w} l=2 as={0.145*dummy_w} ad={0.145*dummy_w} ps={dummy_w+1} pd={dummy_w+1}
 
 * I1 fed back through a pMOS mirror
-xmf1  df1 b1 vss vss  sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xmf1  df1 b1 vss vss  sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.6 pd=80.6
 * ground unit, copy of I1
-xmp1  fb fb vdd vdd  sky130_fd_pr__pfet_01v8 w=25 l=20 as=7.3 ad=7.3 ps=50.6 pd=50.6
+xmp1  p1 fb vdd vdd  sky130_fd_pr__pfet_01v8 w=50 l=20 as=14.5 ad=14.5 ps=100.6 pd=100.6
+xpc1  fb pcas p1 vdd  sky130_fd_pr__pfet_01v8 w=50 l=0.5 as=14.5 ad=14.5 ps=100.6 pd=100.6
 * 500 um2 for 0.5% mismatch; about 1 pF keeps its pole near 60 fc at 10 nA
-xmp2  in fb vdd vdd  sky130_fd_pr__pfet_01v8 w=25 l=20 as=7.3 ad=7.3 ps=50.6 pd=50.6
+xmp2  p2 fb vdd vdd  sky130_fd_pr__pfet_01v8 w=50 l=20 as=14.5 ad=14.5 ps=100.6 pd=100.6
+xpc2  in pcas p2 vdd  sky130_fd_pr__pfet_01v8 w=50 l=0.5 as=14.5 ad=14.5 ps=100.6 pd=100.6
 * mirror output, adds I1 into the input diode
 
 * stage 2 (lossy)
@@ -66,9 +68,9 @@ xc2d  x2 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 * C2 = C1, same units
 
 * outputs of stage 2
-xmf2  in b2 vss vss  sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xmf2  in b2 vss vss  sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.6 pd=80.6
 * ground unit, takes Iout back out of the input node
-xmo   dout b2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xmo   dout b2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.6 pd=80.6
 * ground unit, the filter output
 
 
@@ -76,7 +78,7 @@ xmo   dout b2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd
 * The kit's nfet draws 29% more at VDS = 1.6 V than at 0.19 V in weak inversion, so without
 * them the loop gain is off by that much. vcas sits one ground-unit VGS plus one cascode VGS up, fed with 10 nA
 * from bias_mirror at vcas (a copy of I1 here had a stable zero-current state).
-xcs1  cl cl vss vss  sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
+xcs1  cl cl vss vss  sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.6 pd=80.6
 * ground unit, cl tracks the b nodes
 xcs2  vcas vcas cl vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6
 * cascode unit as a diode
@@ -85,20 +87,6 @@ xc22  vdd vcas d22 vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd
 xcf1  fb vcas df1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6
 xco   out vcas dout vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6
 * cascode units, substrate devices with the body at vss like xcs2
-cwcas vcas vss 40f
-
-* well diodes, estimated from the unit layout
-* The kit's pw2dn subcircuit carries rs = 0.9 pohm scaled by 1/area, which stalls ngspice on
-* a nanoamp node, so we use its junction values (fitted to the kit model at 1.8 V) in a plain diode.
-.model pwell_dnw d is=1.47e-17 jsw=7.4e-18 n=1.08 cj=3.8e-16 mj=0.34 vj=0.59 cjsw=3.7e-16 mjsw=0.23 vjsw=0.53 eg=1.17 xti=3 tnom=30
-dwell1 x1 vdd pwell_dnw area={2500+5*dummy_w} pj={220+0.25*dummy_w}
-* p-well of xm21 and xm31 (x1)
-dwell2 x2 vdd pwell_dnw area={2500+5*dummy_w} pj={220+0.25*dummy_w}
-* p-well of xm22 and xm32 (x2)
-dwell0 vss vdd pwell_dnw area=1600 pj=200
-* shared p-well of the five ground units
-xdnw  vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=9000 perim=400
-* deep n-well to substrate
 
 * leakage trim
 * An n+ diffusion in the grounded p-well on each capacitor node draws out about what the
@@ -106,12 +94,4 @@ xdnw  vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=9000 perim=400
 xtrim1 vss x1 sky130_fd_pr__diode_pw2nd_05v5 area=205 perim=60
 xtrim2 vss x2 sky130_fd_pr__diode_pw2nd_05v5 area=205 perim=60
 
-* wire loads, estimated
-cwin  in  vss 60f
-cwb1  b1  vss 40f
-cwb2  b2  vss 40f
-cwfb  fb  vss 30f
-cwx1  x1  vss 150f
-cwx2  x2  vss 150f
-cwout out vss 30f
 .ends lpf2_core
