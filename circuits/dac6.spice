@@ -143,8 +143,11 @@ xith7 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={1
 xith8 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
 xith_cascode1 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w={125*ratio} l=0.5 ad={36.25*ratio} as={36.25*ratio} pd={250*ratio+0.58} ps={250*ratio+0.58}
 xith_cascode2 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w={125*ratio} l=0.5 ad={36.25*ratio} as={36.25*ratio} pd={250*ratio+0.58} ps={250*ratio+0.58}
-xfeed feed_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58 $ 8 units, so the sink line settles with the fan line
-xfeed_cascode sink_gate cascode feed_source vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
+* The sinks' reference error is common to is1, is2 and isr and moves calibrated fc about twice
+* over, so the feed and the sink diode are the largest devices of the sink path.
+xfeed1 feed_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58 $ 16 units, 8,800 um2 for 0.18% sigma
+xfeed2 feed_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58
+xfeed_cascode sink_gate cascode feed_source vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58
 xsink_bias_feed sink_bias_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=4.4 ad=36.25 as=36.25 pd=250.58 ps=250.58 $ 1 unit
 xsink_bias_feed_cascode sink_bias cascode sink_bias_source vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
@@ -156,17 +159,17 @@ xia_switch ia cal_off ia_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.1
 xiab_switch iab cal_off iab_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xith_switch ith cal_off ith_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sinks, unit 12/12
+* sinks, unit 28/20, one fan unit of current each
 * The sink reference is cascoded so that its drain sits at 0.17 to 0.2 V, near the sinks' own
 * drains, rather than at its VGS. As a plain diode at 0.45 V it read 1.93 to 1.97 times its
 * reference, because these devices gain about 10% per volt of VDS in weak inversion at any length.
 * The cascode bias is a narrow diode at 1000 times the cascode's current density.
 xsink_bias sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_cascode sink_gate sink_bias sink_reference vss sky130_fd_pr__nfet_01v8 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
-xsink_diode sink_reference sink_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 units, matches the feed
-xis1 is1 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 4 units, long L because there is no room for a cascode at 0.13 V
-xis2 is2 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 units
-xisr isr_on sink_gate vss vss sky130_fd_pr__nfet_01v8 w={48*ratio} l=12 ad={13.92*ratio} as={13.92*ratio} pd={96*ratio+0.58} ps={96*ratio+0.58} $ 4 units for each unit of ratio
+xsink_diode sink_reference sink_gate vss vss sky130_fd_pr__nfet_01v8 w=448 l=20 ad=129.92 as=129.92 pd=896.58 ps=896.58 $ 16 units, matches the feed, 8,960 um2
+xis1 is1 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=112 l=20 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 4 units, long L because there is no room for a cascode at 0.13 V
+xis2 is2 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=224 l=20 ad=64.96 as=64.96 pd=448.58 ps=448.58 $ 8 units
+xisr isr_on sink_gate vss vss sky130_fd_pr__nfet_01v8 w={112*ratio} l=20 ad={32.48*ratio} as={32.48*ratio} pd={224*ratio+0.58} ps={224*ratio+0.58} $ 4 units for each unit of ratio
 xisr_switch isr cal_en isr_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
