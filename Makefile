@@ -51,3 +51,20 @@ check: test signoff pending
 
 clean:
 	rm -rf build
+
+# mismatch split: 100 samples of each block alone at tt, and the 1% sensitivities, outside CI
+MISMATCH_OUT ?= /tmp/annlogfilter-mismatch
+MISMATCH_BENCHES = replica core dac_ratios comparator_trip
+
+.PHONY: mismatch-split
+mismatch-split:
+	mkdir -p $(MISMATCH_OUT)
+	{ git rev-parse --short HEAD; git status --short circuits; } > $(MISMATCH_OUT)/revision
+	for bench in $(MISMATCH_BENCHES); do \
+		signoff sim benches/blocks.toml $$bench --corner tt --samples 100 -j 2 \
+			--out $(MISMATCH_OUT)/$$bench > $(MISMATCH_OUT)/$$bench.log || exit 1; \
+	done
+	benches=$$($(PYTHON) scripts/sensitivity_benches.py $(MISMATCH_OUT)/perturbed) && \
+	signoff sim $(MISMATCH_OUT)/perturbed/blocks.toml $$benches --corner tt -j 2 \
+		--out $(MISMATCH_OUT)/sensitivity > $(MISMATCH_OUT)/sensitivity.log
+	$(PYTHON) scripts/mismatch_table.py $(MISMATCH_OUT) --write doc/mismatch.rst
