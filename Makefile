@@ -5,9 +5,9 @@ KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LOGIC = build/logic
 CONFIG = signoff/annlogfilter.toml
 
-.PHONY: all logic test check sim signoff pending clean
+.PHONY: all logic layout layout-png test check sim signoff pending clean
 
-all: logic
+all: logic layout
 
 # calibration logic: gate netlist, its SPICE view and the co-simulation image
 logic: $(LOGIC)/calibration.spice $(LOGIC)/calibration.vvp
@@ -34,6 +34,18 @@ $(LOGIC)/calibration.vvp: $(LOGIC)/calibration.v
 		$$scratch/primitives.v $$scratch/sky130_fd_sc_hd.v $$scratch/calibration.v; \
 	rm -rf $$scratch
 
+# drawn filter core, by klayout.db, and its picture in doc/
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout: build/gds/lpf2_core.gds
+
+build/gds/lpf2_core.gds: layout/lpf2_core.py
+	$(LAYOUT_PYTHON) layout/lpf2_core.py $@
+
+layout-png: doc/lpf2_core_layout.png
+
+doc/lpf2_core_layout.png: build/gds/lpf2_core.gds scripts/layout_png.py
+	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@
+
 test: logic
 	$(PYTHON) -m pytest -q tests
 
@@ -41,7 +53,8 @@ test: logic
 sim: logic
 	signoff sim $(CONFIG) chain --corner tt
 
-signoff: logic
+signoff: logic layout
+	signoff run signoff/lpf2_core.toml -j $$(nproc)
 	signoff run $(CONFIG) -j $$(nproc)
 
 pending:
