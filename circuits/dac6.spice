@@ -3,10 +3,11 @@
 .subckt dac6 vdd vss idac cal_en b5 b4 b3 b2 b1 b0 io1 io2 ior ia iab ith is1 is2 isr
 
 * Ior = ratio x Io1, and Ia, Ib, Ith and Isr scale with it
-* The search truncates, so its target is set half an LSB (0.63%) above 250 Hz, and the codes it
-* picks then lie evenly about 250 Hz. At 4.875 the trial bench put the decision point at tt at
-* code 32.72, and the whole chain at code 32 gave 251.3 Hz, so that point stood at 253.6 Hz.
-.param ratio=4.914
+* The search truncates, so its target is set half an LSB (0.57%) above 250 Hz, and the codes it
+* picks then lie evenly about 250 Hz. At 4.914 the trial bench put the decision point at tt at
+* code 32.72, and the whole chain with the extracted core chose code 32 at 247.9 Hz, so that
+* point stood at 249.9 Hz.
+.param ratio=4.885
 
 * reference stack
 xreference reference_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=120 l=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 15 units of 8/8, one LSB (0.667 nA) each at idac = 10 nA, so code 28 gives Io1 = 5.2 nA

@@ -50,10 +50,11 @@ xm4r  do ior vss vss   sky130_fd_pr__nfet_01v8 w=160 l=10 as=23.2 ad=23.2 ps=161
 xc4r  out vcas do vss  sky130_fd_pr__nfet_01v8 w=160 l=2 as=46.4 ad=46.4 ps=320.6 pd=320.6
 
 * well diodes, estimated
-* Plain diode with the kit's pw2dn junction values, because the kit's own subcircuit stalls
-* ngspice at nanoamps.
-.model pwell_dnw d is=1.47e-17 jsw=7.4e-18 n=1.08 cj=3.8e-16 mj=0.34 vj=0.59 cjsw=3.7e-16 mjsw=0.23 vjsw=0.53 eg=1.17 xti=3 tnom=30
-dwellr xr vdd pwell_dnw area=10000 pj=500
+* Plain diode with the kit's pw2dn junction values and cj from the corner, because the kit's own
+* subcircuit stalls ngspice at nanoamps. The xr pocket takes the drawn x1 pocket's area and
+* perimeter, so the replica carries the core's well junction for each unit of MIM.
+.model pwell_dnw d is=1.47e-17 jsw=7.4e-18 n=1.08 cj={sw_pw_dnw_cj*1e-12} mj=0.34 vj=0.59 cjsw=3.7e-16 mjsw=0.23 vjsw=0.53 eg=1.17 xti=3 tnom=30
+dwellr xr vdd pwell_dnw area=10927 pj=514
 dwell0 vss vdd pwell_dnw area=6000 pj=400
 xdnw  vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=25000 perim=700
 
@@ -63,9 +64,10 @@ xdnw  vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=25000 perim=700
 xtrimr vss xr sky130_fd_pr__diode_pw2nd_05v5 area=520 perim=120
 
 * wire loads, estimated
+* xr takes the 0.78 pF that extraction gives x1 of the drawn core, well overlap left out.
 cwia  ia  vss 80f
 cwb   ior vss 60f
-cwx   xr  vss 200f
+cwx   xr  vss 780f
 cwout out vss 50f
 cwdr  dr  vss 40f
 .ends lpf1_replica

@@ -130,3 +130,57 @@ module, the kit's cells included, at 10 ns resolution, so such a step back
 stays within one tick. The logic's own delays are then 10 ns a cell, which
 moves the replica's crossing against the sampling edge by about 0.02% of its
 half-step time.
+
+Core's I1 mirror without a cascode
+----------------------------------
+
+The lossless stage adds I1 back into its input diode through a pMOS mirror
+(xmp1, xmp2). Its diode side sat at a VSD of 0.90 V and its output side at 1.25
+to 1.61 V, so the copy ran 3.4 to 6.9% high and the core's fc moved from 249.6 to
+245.7 Hz between 1.62 and 1.98 V. The replica has no such mirror and could not
+follow it, which was most of the replica-to-core tracking error over the corners.
+
+Fix: both mirror devices have a cascode (xpc1, xpc2) whose gate is the bias
+mirror's own pMOS cascode line, so both sit at the same VSD of about 0.2 V, and
+the devices grew from 500 to 1,000 um2. The core bench at tt now gives 248.14,
+248.29 and 248.42 Hz at 1.62, 1.8 and 1.98 V, and fc times t½ stays within
+-0.90 to +0.08% of tt over the thirteen corners of the crossings run.
+
+One reference for every sink
+----------------------------
+
+The 2·Io sinks of the core and the replica are nMOS copies of one pMOS feed, so an
+error of the feed or of the sink diode moves all of them together. A larger sink
+on the replica lengthens t½ (2.6% per %), and the search answers with more Io,
+so calibrated fc moved about twice the common error. With a 4,400 um2 feed and a
+1,152 um2 sink diode that was most of the 1.53% σ seen over ten chain samples.
+
+Fix: the feed is 16 fan units (8,800 um2), the sink diode 8,960 um2 and each sink
+uses the 28/20 unit. The mismatch split now puts all sinks together at 0.61% σ of
+fc, and the ten chain samples at tt give σ = 0.69%.
+
+Search truncating below its target
+----------------------------------
+
+The search keeps the largest code whose trial has not passed, so fc(code) lies
+up to one LSB (about 1.3%) below the point where the trial is decided, and the
+ratio Ior/Io1 had been set from a single chain reading. The error was one-sided.
+
+Fix: the trial bench (one decision at a forced code, after a previous trial and
+the search's settle) put that point at code 32.72 at tt with the ratio at 4.875,
+and the chain chose code 32 at 251.3 Hz. The ratio is now 4.914, which moves the
+point to 250 Hz plus half an LSB, and the trial bench reads code 32.15 for it.
+
+Replica shift units as single filter units
+------------------------------------------
+
+We rebuilt the replica's shift devices from eight single L = 2 filter units in
+parallel, in place of the L = 4 series pairs, so that both blocks share one unit
+geometry. With the repaired core, fc times t½ then moved -2.8% at fast_hot and
+-2.4% at hot_highcap against tt, where the series pairs give -0.1% and -0.2%.
+With five units and three dummies it was -1.5% and -1.2%. We did not trace which
+term moves the single units at 70 C. The series pairs had been chosen for the
+diode's VDS at 70 C, as the replica output level entry above says.
+
+Fix: none kept. The series pairs stay, and the tracking they give is in the
+crossings table.
