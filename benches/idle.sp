@@ -15,7 +15,10 @@ rsup vsup vdd 2
 cdec vdd 0 100p
 
 * reference, sunk from the iref pin through a cascoded nMOS mirror of the bench
-iref_bench vdd ref_diode pwl 0 0 100u 20n
+* The mirror's own branch is fed from a supply of its own, so vsup carries only
+* the IP's current, the 20 nA taken at the iref pin included.
+vbench bench_vdd 0 pwl 0 0 100u {vdd}
+iref_bench bench_vdd ref_diode pwl 0 0 100u 20n
 xbench_diode ref_diode ref_diode ref_low 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbench_diode_low ref_low ref_low 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbench_sink iref ref_diode ref_sink 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -46,6 +49,10 @@ rcopy_clk 0 copy_clk 1k
 rcopy_rst 0 copy_rst_n 1k
 rcopy_cmp 0 copy_cmp 1k
 xcopy vdd 0 copy_clk copy_rst_n copy_cmp copy5 copy4 copy3 copy2 copy1 copy0 copy_step copy_cal_en copy_done calibration
+
+* The static kit-cell copy dominates the load time of every iteration, and KLU
+* roughly halves the CPU of a matrix this size against the default solver.
+.option klu
 
 .control
 set num_threads=1

@@ -7,7 +7,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "logic" / "calibration.v"
+TESTBENCH = ROOT / "tb" / "calibration_tb.sv"
 FIGURES = ("cases", "failures", "reset_unknowns", "done_edge")
+
+# W + 6 N + 5 S + 2 clocks with the defaults W = 144, N = 4 and S = 32
+DONE_EDGE = 330
 
 
 class BenchError(RuntimeError):
@@ -60,15 +65,13 @@ def simulate(label, sources, work, defines=()):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     work.mkdir(parents=True, exist_ok=True)
-    netlist = ROOT / "build" / "logic" / "calibration.v"
-    bench = ROOT / "tb" / "calibration_tb.sv"
     try:
-        if not netlist.is_file():
-            raise BenchError(f"{netlist} is missing; run make logic")
+        if not NETLIST.is_file():
+            raise BenchError(f"{NETLIST} is missing; run make logic")
         verilog = kit_verilog()
         runs = {
-            "rtl": simulate("rtl", [ROOT / "rtl" / "calibration.sv", bench], work),
-            "gates": simulate("gates", [verilog / "primitives.v", verilog / "sky130_fd_sc_hd.v", netlist, bench],
+            "rtl": simulate("rtl", [ROOT / "rtl" / "calibration.sv", TESTBENCH], work),
+            "gates": simulate("gates", [verilog / "primitives.v", verilog / "sky130_fd_sc_hd.v", NETLIST, TESTBENCH],
                               work, defines=["GATE_LEVEL", "FUNCTIONAL", "UNIT_DELAY=#1"]),
         }
     except (BenchError, subprocess.TimeoutExpired) as error:
@@ -77,7 +80,10 @@ def main():
 
     for label, figures in runs.items():
         print(f"# {label}: {figures['passed']} cases passed, {figures['failed']} failed, done at edge {figures['done_edge']}")
-    print(f"failures = {sum(figures['failures'] + figures['failed'] for figures in runs.values())}")
+    # A done edge that differs from the formula counts as a failure of its run.
+    failures = sum(figures["failures"] + figures["failed"] + int(figures["done_edge"] != DONE_EDGE)
+                   for figures in runs.values())
+    print(f"failures = {failures}")
     print(f"cases = {min(figures['cases'] for figures in runs.values())}")
     print(f"reset_unknowns = {sum(figures['reset_unknowns'] for figures in runs.values())}")
     return 0

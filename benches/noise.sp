@@ -34,8 +34,10 @@ csig sig 0 1p
 vmin sig in 0
 
 * next stage, held at 0.8 V
+* The load is noiseless because its thermal noise at the output is about as
+* large as the filter's own, and it belongs to the next stage.
 vload load 0 0.8
-rload load outm 100k
+rload load outm 100k noisy=0
 cload outm 0 1p
 vmout outm out 0
 

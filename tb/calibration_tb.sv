@@ -71,6 +71,7 @@ module calibration_tb;
     int passed_cases = 0;
     int failed_cases = 0;
     int searched_targets = 0;
+    int observed_done_edge = -1;
 
     task automatic fail(input string message);
         errors = errors + 1;
@@ -160,6 +161,12 @@ module calibration_tb;
 
         if (done_edge != DONE_EDGE)
             fail($sformatf("target %0d: done at edge %0d, expected %0d", target_code, done_edge, DONE_EDGE));
+
+        // The done edge printed at the end is the one that every complete
+        // search saw, or 0 once two searches disagree.
+        if (observed_done_edge < 0) observed_done_edge = done_edge;
+        else if (observed_done_edge != done_edge) observed_done_edge = 0;
+
         if (code !== 6'(target_code))
             fail($sformatf("target %0d: final code %0d", target_code, code));
 
@@ -213,7 +220,7 @@ module calibration_tb;
             repeat (2) @(posedge clk);
         end
 
-        $display("done_edge = %0d", DONE_EDGE);
+        $display("done_edge = %0d", observed_done_edge);
         $display("cases = %0d", searched_targets);
         $display("failures = %0d", errors);
         $display("reset_unknowns = %0d", reset_unknowns);

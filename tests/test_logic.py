@@ -78,8 +78,22 @@ def test_rtl_testbench(w, s, n):
     assert figures["cases"] == 64
     assert passed == 69
     assert figures["done_edge"] == w + 6 * n + 5 * s + 2
+    if (w, s, n) == (W, S, N):
+        assert figures["done_edge"] == 330
     if (w, s, n) == (32, 32, 4):
         assert figures["done_edge"] == 218
+
+
+def test_done_edge_is_observed_not_the_testbench_constant():
+    # The design keeps its defaults here while the testbench expects W = 130,
+    # so done still rises at edge 330 and every complete search fails.
+    figures, passed, failed = run_testbench(
+        [ROOT / "rtl" / "calibration.sv", ROOT / "tb" / "calibration_tb.sv"],
+        BUILD / "calibration_tb_unmatched.vvp",
+        defines=["GATE_LEVEL"], parameters=[("W", 130)])
+
+    assert figures["done_edge"] == 330
+    assert failed > 0 and figures["failures"] > 0
 
 
 # synthesis
@@ -104,7 +118,7 @@ def test_gate_level_testbench(gate_netlist):
     assert failed == 0 and figures["failures"] == 0
     assert figures["reset_unknowns"] == 0
     assert passed == 69
-    assert figures["done_edge"] == DONE_EDGE
+    assert figures["done_edge"] == DONE_EDGE == 330
 
 
 def test_gate_netlist_uses_kit_cells_only(gate_netlist):
@@ -170,3 +184,76 @@ def test_converter_rejects(tmp_path, case, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()
+
+
+# logic bench
+
+@pytest.fixture
+def logic_bench(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import logic_bench
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return logic_bench
+
+
+def test_logic_bench_counts_a_wrong_done_edge(logic_bench, monkeypatch, capsys):
+    if not logic_bench.NETLIST.is_file():
+        pytest.fail(f"{logic_bench.NETLIST} is missing; run make logic")
+    summary = logic_bench.read_summary
+
+    assert logic_bench.main() == 0
+    assert "failures = 0" in capsys.readouterr().out.splitlines()
+
+    monkeypatch.setattr(logic_bench, "read_summary", lambda text: dict(summary(text), done_edge=331))
+    assert logic_bench.main() == 0
+    assert "failures = 2" in capsys.readouterr().out.splitlines()
+
+
+def test_logic_bench_without_its_netlist_fails(logic_bench, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(logic_bench, "NETLIST", tmp_path / "calibration.v")
+    assert logic_bench.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "calibration.v is missing" in captured.err
+
+
+def test_logic_bench_with_a_garbled_netlist_fails(logic_bench, monkeypatch, tmp_path, capsys):
+    garbled = tmp_path / "calibration.v"
+    garbled.write_text("module calibration (clk, rst_n;\n  sky130_fd_sc_hd__inv_1 _1_ (.A(clk)\n")
+    monkeypatch.setattr(logic_bench, "NETLIST", garbled)
+    assert logic_bench.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "gates: iverilog failed" in captured.err
+
+
+def test_logic_bench_without_the_kit_fails(logic_bench, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(logic_bench, "NETLIST", CASES / "small.v")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert logic_bench.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "PDK_ROOT is not set" in captured.err
+
+
+TRANSCRIPT = "done_edge = 330\ncases = 64\nfailures = 0\nreset_unknowns = 0\n69 passed, 0 failed\n"
+
+
+def test_logic_bench_reads_a_whole_transcript(logic_bench):
+    figures = logic_bench.read_summary(TRANSCRIPT)
+    assert figures == {"done_edge": 330, "cases": 64, "failures": 0, "reset_unknowns": 0,
+                       "passed": 69, "failed": 0}
+
+
+@pytest.mark.parametrize("transcript", [
+    "",
+    TRANSCRIPT.replace("done_edge = 330\n", ""),
+    TRANSCRIPT.replace("done_edge = 330", "done_edge = -1"),
+    TRANSCRIPT.replace("failures = 0", "failures = x"),
+    TRANSCRIPT.replace("69 passed, 0 failed\n", ""),
+    TRANSCRIPT + "69 passed, 0 failed\n",
+    "FAIL at 0 ns: \x00\x7f garbled\n",
+])
+def test_logic_bench_rejects_a_short_or_garbled_transcript(logic_bench, transcript):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_summary(transcript)

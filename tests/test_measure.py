@@ -104,10 +104,18 @@ def test_thd_of_a_clean_section_and_of_a_known_harmonic():
 
     t, x, y = run(section(), drive=tone50)
     assert measure.thd_percent(t, y, 50, *WINDOW, TONE_START) < 0.01
+
+    # The harmonics are added after the filter, so they are read against its
+    # fundamental, which is 5 nA times the gain at 50 Hz.
+    _, h = signal.freqresp(section(), [2 * np.pi * 50])
+    gain_50hz = abs(h[0])
     distorted = y + 0.01 * 5e-9 * np.sin(2 * np.pi * 100 * t)
-    assert measure.thd_percent(t, distorted, 50, *WINDOW, TONE_START) == pytest.approx(1.0, rel=0.05)
+    assert measure.thd_percent(t, distorted, 50, *WINDOW, TONE_START) == pytest.approx(1.0 / gain_50hz, rel=1e-3)
     third = y + 0.02 * 5e-9 * np.cos(2 * np.pi * 150 * t)
-    assert measure.thd_percent(t, third, 50, *WINDOW, TONE_START) == pytest.approx(2.0 / 0.97, rel=0.05)
+    reading = measure.thd_percent(t, third, 50, *WINDOW, TONE_START)
+    assert reading == pytest.approx(2.0 / gain_50hz, rel=1e-3)
+    assert reading != pytest.approx(2.0 / gain_50hz * 1.03, rel=1e-3)
+    assert reading != pytest.approx(2.0 / gain_50hz * 0.97, rel=1e-3)
 
 
 def test_overshoot_of_butterworth_and_of_q_one():

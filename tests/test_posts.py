@@ -1,0 +1,156 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+from test_measure import search_record, section
+
+# script, its arguments, the record it reads and the number of vectors in it
+POSTS = {
+    "chain": (["benches/chain_post.py", "chain.dat", "10.8e-3"], "chain.dat", 2),
+    "recal": (["benches/chain_post.py", "recal.dat", "26.4e-3"], "recal.dat", 2),
+    "decisions": (["benches/decisions_post.py"], "decisions.dat", 4),
+    "idle": (["benches/idle_post.py"], "idle.dat", 1),
+    "step": (["benches/step_post.py"], "step.dat", 1),
+    "thd": (["benches/thd_post.py"], "thd.dat", 2),
+}
+
+
+def write_wrdata(path, t, *vectors):
+    np.savetxt(path, np.column_stack([column for vector in vectors for column in (t, vector)]))
+
+
+def run_post(name, folder, vdd="1.8"):
+    arguments, _, _ = POSTS[name]
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip()
+
+
+# records with a known answer
+
+def tone_record(tone_start, t_end):
+    t = np.arange(0, t_end, 5e-6)
+    tones = sum(1.25e-9 * np.sin(2 * np.pi * f * (t - tone_start)) for f in (50, 150, 250, 350))
+    x = 10e-9 + tones * (t >= tone_start)
+    _, y, _ = signal.lsim(section(), x - 10e-9, t)
+    return t, x, 10e-9 + y
+
+
+def test_chain_post_reads_an_ideal_section(tmp_path):
+    t, x, y = tone_record(10.8e-3, 41e-3)
+    write_wrdata(tmp_path / "chain.dat", t, x, y)
+    result = figures(run_post("chain", tmp_path))
+    assert result["fc_hz"] == pytest.approx(250, rel=2e-3)
+    assert result["q"] == pytest.approx(0.7071, rel=2e-3)
+    assert result["gain_db"] == pytest.approx(0, abs=0.02)
+
+
+def test_decisions_post_reads_a_clean_search(tmp_path):
+    t, step, code = search_record(45)
+    write_wrdata(tmp_path / "decisions.dat", t, np.zeros_like(t), code, step, np.zeros_like(t))
+    assert figures(run_post("decisions", tmp_path)) == {"final_code": 45, "decision_errors": 0}
+
+
+def test_idle_post_reads_the_load_current(tmp_path):
+    t = np.arange(0, 12e-3 + 2.5e-6, 5e-6)
+    write_wrdata(tmp_path / "idle.dat", t, np.full_like(t, -0.2e-6))
+    assert figures(run_post("idle", tmp_path))["idd_ua"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_step_post_reads_butterworth_overshoot(tmp_path):
+    t = np.arange(0, 20e-3, 5e-6)
+    _, y, _ = signal.lsim(section(), 1e-9 * (t >= 8e-3), t)
+    write_wrdata(tmp_path / "step.dat", t, 10e-9 + y)
+    assert figures(run_post("step", tmp_path))["overshoot_pct"] == pytest.approx(4.32, abs=0.05)
+
+
+def test_thd_post_reads_a_known_harmonic(tmp_path):
+    t = np.arange(0, 80e-3 + 2.5e-6, 5e-6)
+    iout = 10e-9 + 5e-9 * np.sin(2 * np.pi * 50 * t) + 0.05e-9 * np.sin(2 * np.pi * 100 * t)
+    write_wrdata(tmp_path / "thd.dat", t, np.zeros_like(t), iout)
+    assert figures(run_post("thd", tmp_path))["thd_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+# missing and garbled records
+
+@pytest.mark.parametrize("name", POSTS)
+def test_post_without_its_record_fails(name, tmp_path):
+    result = run_post(name, tmp_path)
+    assert_fails(result)
+    assert "cannot read" in result.stderr
+
+
+@pytest.mark.parametrize("name", POSTS)
+def test_post_with_a_text_record_fails(name, tmp_path):
+    _, record, _ = POSTS[name]
+    (tmp_path / record).write_text("Error: no such vector i(vsup)\nngspice-45 done\n")
+    assert_fails(run_post(name, tmp_path))
+
+
+@pytest.mark.parametrize("name", POSTS)
+def test_post_with_a_record_of_the_wrong_width_fails(name, tmp_path):
+    _, record, vectors = POSTS[name]
+    t = np.arange(0, 80e-3, 5e-6)
+    write_wrdata(tmp_path / record, t, *[np.zeros_like(t)] * (vectors + 1))
+    result = run_post(name, tmp_path)
+    assert_fails(result)
+    assert "columns" in result.stderr
+
+
+@pytest.mark.parametrize("name", POSTS)
+def test_post_with_a_truncated_record_fails(name, tmp_path):
+    _, record, vectors = POSTS[name]
+    t = np.arange(0, 80e-3, 5e-6)
+    write_wrdata(tmp_path / record, t, *[np.full_like(t, -1e-9)] * vectors)
+    lines = (tmp_path / record).read_text().splitlines()
+    (tmp_path / record).write_text("\n".join(lines[:len(lines) // 2]) + "\n" + lines[len(lines) // 2][:10] + "\n")
+    assert_fails(run_post(name, tmp_path))
+
+
+@pytest.mark.parametrize("name", POSTS)
+def test_post_with_a_value_that_is_not_finite_fails(name, tmp_path):
+    _, record, vectors = POSTS[name]
+    t = np.arange(0, 80e-3, 5e-6)
+    values = np.full_like(t, -1e-9)
+    values[len(t) // 2:] = np.nan
+    write_wrdata(tmp_path / record, t, *[values] * vectors)
+    assert_fails(run_post(name, tmp_path))
+
+
+def test_decisions_post_without_its_supply_voltage_fails(tmp_path):
+    t, step, code = search_record(45)
+    write_wrdata(tmp_path / "decisions.dat", t, np.zeros_like(t), code, step, np.zeros_like(t))
+    result = run_post("decisions", tmp_path, vdd=None)
+    assert_fails(result)
+    assert "SIGNOFF_VDD" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [[], ["chain.dat"], ["chain.dat", "soon"]])
+def test_chain_post_with_bad_arguments_fails(arguments, tmp_path):
+    t, x, y = tone_record(10.8e-3, 41e-3)
+    write_wrdata(tmp_path / "chain.dat", t, x, y)
+    result = subprocess.run([sys.executable, "benches/chain_post.py", *arguments], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True, timeout=120)
+    assert_fails(result)
