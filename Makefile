@@ -81,3 +81,21 @@ mismatch-split:
 	signoff sim $(MISMATCH_OUT)/perturbed/blocks.toml $$benches --corner tt -j 2 \
 		--out $(MISMATCH_OUT)/sensitivity > $(MISMATCH_OUT)/sensitivity.log
 	$(PYTHON) scripts/mismatch_table.py $(MISMATCH_OUT) --write doc/mismatch.rst
+
+# whole chain, 100 samples at tt, outside CI
+.PHONY: mismatch
+mismatch: logic layout
+	mkdir -p $(MISMATCH_OUT)
+	signoff sim $(CONFIG) chain --corner tt --samples 100 -j $$(nproc) \
+		--out $(MISMATCH_OUT)/whole > $(MISMATCH_OUT)/whole.log
+	$(PYTHON) scripts/chain_mismatch.py $(MISMATCH_OUT)/whole/spec --write doc/mismatch.rst
+
+# each block's shortest testbench at the locked corners and the sf and fs crossings, outside CI
+CROSSINGS_OUT ?= /tmp/annlogfilter-crossings
+
+.PHONY: crossings
+crossings:
+	mkdir -p $(CROSSINGS_OUT)
+	signoff sim benches/crossings.toml core replica dac comparator startup --samples 0 \
+		-j $$(nproc) --out $(CROSSINGS_OUT)/runs > $(CROSSINGS_OUT)/runs.log
+	$(PYTHON) scripts/crossings_table.py $(CROSSINGS_OUT)/runs/spec --write doc/crossings.rst

@@ -172,5 +172,9 @@ corner, and only a finer LSB reduces it.
 Whole chain
 -----------
 
-The 100-sample run of the whole chain at tt, which confirms the total, is
-recorded here.
+The whole chain (chain testbench, extracted core, the logic in Icarus) runs
+100 fixed-seed mismatch samples at tt through ``make mismatch``, which writes
+the table below.
+
+.. begin chain table
+.. end chain table

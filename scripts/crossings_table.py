@@ -5,7 +5,7 @@ import argparse
 import pathlib
 import sys
 
-from mismatch_table import SplitError, read_figures
+from mismatch_table import SplitError, read_figures, write_between_markers
 
 BEGIN = ".. begin crossings table"
 END = ".. end crossings table"
@@ -73,14 +73,6 @@ def render(cells, misses, folder):
     return "\n".join(out) + "\n"
 
 
-def write_between_markers(path, block):
-    text = path.read_text()
-    start, stop = text.find(BEGIN), text.find(END)
-    if start < 0 or stop < start:
-        raise SplitError(f"{path}: no '{BEGIN}' ... '{END}' markers")
-    path.write_text(text[:start] + block + text[stop + len(END) + 1:])
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=pathlib.Path, help="the spec folder of the signoff sim run")
@@ -90,7 +82,7 @@ def main():
         cells, misses = collect(args.folder)
         block = render(cells, misses, args.folder)
         if args.write:
-            write_between_markers(args.write, block)
+            write_between_markers(args.write, block, BEGIN, END)
         else:
             sys.stdout.write(block)
     except SplitError as error:

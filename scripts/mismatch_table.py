@@ -241,13 +241,13 @@ def render(result, revision):
     return "\n".join(out) + "\n"
 
 
-def write_between_markers(path, block):
+def write_between_markers(path, block, begin=BEGIN, end=END):
     text = path.read_text()
-    start = text.find(BEGIN)
-    stop = text.find(END)
+    start = text.find(begin)
+    stop = text.find(end)
     if start < 0 or stop < start:
-        raise SplitError(f"{path}: no '{BEGIN}' ... '{END}' markers")
-    path.write_text(text[:start] + block + text[stop + len(END) + 1:])
+        raise SplitError(f"{path}: no '{begin}' ... '{end}' markers")
+    path.write_text(text[:start] + block + text[stop + len(end) + 1:])
 
 
 def main():
