@@ -2,10 +2,15 @@ Design review
 =============
 
 The plan was reviewed before design by reading and hand calculation, and a second
-reading followed. Each finding below is a case that failed on paper, what it
-would cost, what changed in the plan and the circuits, and the test or run that
-now covers it with the figure it gave. Figures come from the schematic; a run
-named "pending" has not been made yet, and the list of open items says why.
+reading followed, then a third on the plan's mismatch, layout and model sections
+and a fourth on the first closed loop. Each finding below is a case that failed,
+what it would cost, what changed in the plan and the circuits, and the test or
+run that now covers it with the figure it gave. "Chain bench" figures come from
+the sign-off run of this revision, with the drawn core extracted and every other
+block as schematic. "Block runs" are the core, replica, DAC and comparator
+testbenches through benches/blocks.toml on the schematic, and the mismatch split
+and crossings tables are in their own documents. A run named "pending" has not
+been made yet, and the list of open items says why.
 
 .. list-table::
    :header-rows: 1
@@ -23,44 +28,47 @@ named "pending" has not been made yet, and the list of open items says why.
      - blocks fc
      - The replica's own output pulls Ir from the comparator node, and the
        replica runs at Ia, Ib and Ith of 2, 8 and 5 Ior.
-     - Replica bench with ideal bench currents: tau_ratio 1.145 to 1.211 over
-       the five corners. Chain bench: codes 18 (cold_lowcap) to 51
-       (hot_highcap), fc 245.2 to 254.6 Hz at the five corners.
+     - Replica bench with ideal bench currents: tau_ratio 1.14 to 1.22 over
+       the thirteen corners of the crossings run. Chain bench: codes 20
+       (cold_lowcap) to 53 (hot_highcap), fc 248.1 to 251.4 Hz at the five
+       corners.
    * - 2
      - A 1,500 to 2,000 um2 gate on a node carrying Io1 put a pole at 4 to 9 fc,
        and Q rose to 0.80 to 0.87.
      - blocks q, stability
      - C of 100 pF, gates on moving non-capacitor nodes kept to about 1,000 um2,
        large gates on the capacitor nodes.
-     - Core bench: Q 0.704 to 0.714 at the five corners. Step bench: overshoot 3.8 to
-       4.1% at the five corners. Pole list, from a rational fit of the core's
-       .ac response (Replica and filter core runs): two poles below 40 fc at tt, fast_hot and
-       cold_lowcap (3.0 to 3.7 kHz and 7.7 to 9.6 kHz), each beside a zero
-       that mostly cancels it, so the 40 fc rule is not met and is listed.
+     - Core bench: Q 0.718 to 0.723 over the thirteen corners of the
+       crossings run. Core alone, extracted (core_ac bench of the drawn core):
+       Q 0.707 to 0.715 at the five corners. Step bench: the row stability at
+       the five corners. A pole list needs a committed fit and is listed
+       (core_poles).
    * - 3
      - The replica's input diode delayed the step by 20 to 47 us, a delay that
        scales with n·UT and not with the replica's time constant.
      - blocks fc
      - Every replica current is a multiple of Ior from the DAC's one fan line.
-     - Replica bench at the five corners, fc times half-step time against tt:
-       -2.2% to +1.5%.
+     - Crossings run (core and replica benches at thirteen corners): fc times
+       t½ within -0.90% to +0.08% of tt.
    * - 4
      - The comparator delay followed the first inverter's trip point, which moves
        with VT and VDD, giving +1.7% and -2.4% of fc.
      - blocks fc
      - The input rests just below the first stage's trip point, held by a clamp
        that the stage drives.
-     - Comparator bench: td 1.91 to 2.72 us over the five corners, 2.08 to
-       2.44 us at 1.62 and 1.98 V. With Ith following the corner, 1.63 to
-       3.03 us, about +0.64% and -0.51% of fc against the ±0.4% line.
+     - Comparator bench: td 1.91 to 2.72 us over the five corners and 1.44 to
+       2.89 us over the thirteen of the crossings run. With Ith following the
+       corner's code, 1.63 to 3.03 us, +0.64% and -0.51% of fc against the
+       ±0.4% line, listed (comparator_delay).
    * - 5
      - The threshold path (Ith, Ib and the mirror pair) with 2,000 um2 pMOS
        devices gave 5.4% of fc at 3 sigma.
      - blocks fc at 3 sigma
      - Ia, Ib and Ith from one array of identical units, the Ith and Ib groups
        at least 11,000 um2.
-     - Mismatch run of replica, comparator and core with 100 samples: pending.
-       The ten-sample chain run at tt is the row fc_mismatch.
+     - Mismatch split (100 samples a block at tt): threshold path 0.29% σ of
+       fc, comparator trip 0.06%. The ten-sample chain run at tt is the row
+       fc_mismatch, and the 100-sample chain run is in the mismatch document.
    * - 6
      - A one-tone reading at 250 Hz took a parasitic pole's excess phase as fc
        and Q error, and a window from the tone's onset read the start-up
@@ -77,9 +85,10 @@ named "pending" has not been made yet, and the list of open items says why.
      - Well diodes on every p-well as estimated loads, shared drains, Io1 raised,
        and a small n+ diode on each capacitor node that draws out the modelled
        well leakage.
-     - Core bench at 70 C: net leakage into x1 and x2 under 1 pA; b1 and b2
-       lose 11.5 to 12.1 pA, over the plan's line. Replica bench: 4.5 to 4.8 pA
-       into xr.
+     - Core bench at 70 C, schematic with the drawn well areas: net leakage
+       into x1 and x2 -0.3 to +0.4 pA; about 12 pA into b1 and b2 from the
+       drain junctions of the Io diodes, 0.2% of Io1, over the plan's line.
+       Replica bench: 6.9 to 7.2 pA into xr.
    * - 8
      - A whole-chain run with the logic as kit cells takes 7 to 11 minutes.
      - costs CI time
@@ -94,8 +103,8 @@ named "pending" has not been made yet, and the list of open items says why.
      - Replica loop devices of about 11,000 um2, capacitor-node parasitics
        matched by dummies on the filter's nodes.
      - Dummies on x1 and x2 are in. The 11,000 um2 sizing made a 42 pF pole on
-       the replica's ior node and is not in yet. Mismatch run of the replica:
-       pending.
+       the replica's ior node and is not in (row 13). Mismatch split: replica
+       loop 0.73% σ of fc, listed (replica_mismatch).
    * - 10
      - The replica's output reached the comparator through a large pMOS mirror
        whose delay follows gate capacitance, about ±4% of fc with the MIM
@@ -103,8 +112,8 @@ named "pending" has not been made yet, and the list of open items says why.
      - blocks fc
      - Ith is sourced into the comparator node by the DAC and the replica's
        nMOS output pulls Ir out of it directly.
-     - Comparator bench: clamp overshoot 0.48 to 0.84%. Chain
-       bench: 254.6 Hz at cold_lowcap and 248.2 Hz at hot_highcap.
+     - Comparator bench: clamp overshoot 0.48 to 0.84%. Chain bench: 251.4 Hz
+       at cold_lowcap and 248.6 Hz at hot_highcap.
    * - 11
      - After done the replica's nodes discharge, and a short reset let the
        first trial be decided before the replica had started, so the MSB was
@@ -112,11 +121,10 @@ named "pending" has not been made yet, and the list of open items says why.
      - blocks fc, cal_time
      - cal_en high from reset, W set from a start-up run at the corner with the
        lowest Ior and twice what it needs.
-     - Startup bench (supply ramp, reset state, five corners): the
-       replica path settles in 1.64 to 1.89 ms against half the wait, 2.19 ms,
-       a row of the project's own. Recal bench (a 20 us reset 5 ms after done):
-       the second search ends on the same code as the first at every corner
-       (18 to 51), 245.2 to 254.6 Hz.
+     - Startup bench (supply ramp, reset state): the replica path settles in
+       1.77 to 1.98 ms over the thirteen corners of the crossings run against
+       half the wait, 2.19 ms, a row of the project's own. Recal bench (a 20 us
+       reset 5 ms after done): the rows fc_recalibrated at the five corners.
    * - 12
      - Test tones at 50, 200, 250 and 300 Hz mixed in second order onto each
        other, so 1% THD could move the fc reading by about 1%.
@@ -124,3 +132,113 @@ named "pending" has not been made yet, and the list of open items says why.
      - Tones at 50, 150, 250 and 350 Hz.
      - Unit test with 1% second-order distortion: fc and Q move less than
        0.2%.
+   * - 13
+     - The replica's input diode xmdr and output device xm4r are 1,600 um2, so
+       their mismatch alone gives about 0.79% σ of fc. Larger gates on ia or
+       ior add a delay that follows gate capacitance and not the MIM.
+     - blocks fc at 3σ
+     - Not repaired. A version with both devices in the 11,000 um2 class and
+       their gate lines driven by followers on only while cal_en is high was
+       worked on outside the tracked tree and is not adopted.
+     - Mismatch split: replica loop 0.73% σ of fc, 83% of it from xmdr and
+       xm4r. Listed (replica_mismatch).
+   * - 14
+     - The drawn wells are larger than the estimate (at least 2,644 um2 more on
+       x1 and x2), so the trim diodes and the replica's well were sized for the
+       wrong area.
+     - costs margin
+     - Well areas read from the drawing (10,927 um2 for each x pocket), trim
+       diodes of 300 um2 sized for them, and the replica's xr well and wire
+       load taken from the drawn x1 pocket and its extracted wiring. Magic
+       extracts 120 aF/um2 of p-well over deep n-well, so the well diode carries
+       only the rest of the junction capacitance.
+     - Core bench at 70 C: -0.3 to +0.4 pA into x1 and x2 (schematic with the
+       drawn areas). Leakage of the extracted core from net currents is not
+       measured and is listed (core_leakage_extracted).
+   * - 15
+     - Well diodes moved out of the drawn cell would leave any core-alone deck
+       with the trim but without the wells.
+     - can fail model_fc
+     - circuits/lpf2_core_placed.spice places lpf2_core beside its wells, and
+       the analog top, the core bench and the core_ac bench all use it.
+     - core_ac bench on the extracted core: core_q met at the five corners.
+   * - 16
+     - is1, is2 and isr share one sink reference (a 4,400 um2 feed and a 1,152
+       um2 diode), and a common sink error moves calibrated fc about twice
+       over.
+     - blocks fc at 3σ
+     - Feed of 16 fan units (8,800 um2), sink diode 8,960 um2, sinks of the
+       28/20 unit, isr 10,920 um2.
+     - Mismatch split: all sinks together 0.61% σ of fc (1.9% of fc per % of a
+       common error, measured). Chain bench, ten samples at tt: the row
+       fc_mismatch.
+   * - 17
+     - The core's I1 mirror had no cascode and copied 3.4 to 6.9% high with the
+       supply, which the replica cannot see.
+     - blocks fc
+     - Both devices cascoded from the bias mirror's pMOS cascode line, and grown
+       to 1,000 um2.
+     - Core bench at tt: 248.14, 248.29 and 248.42 Hz at 1.62, 1.8 and 1.98 V.
+       Crossings run: fc times t½ within -0.90% to +0.08% of tt.
+   * - 18
+     - Ground units of 200 um2, an Ior fan-out of 5,363 um2 and an Ith group of
+       26,813 um2 sit below the plan's sizes.
+     - blocks fc at 3σ
+     - Ground units grown to 800 um2. The fan-out units stay as they are,
+       because their area sets the fan line's settling within the search's
+       settle of 32 clocks.
+     - Mismatch split: filter loops 0.55%, Io1 and Io2 against Ior 0.65%,
+       threshold path 0.29% σ of fc, in the mismatch document with the plan's
+       lines beside them. Listed (mismatch_budget).
+   * - 19
+     - The search truncates, so fc(code) lies at or below its target, and the
+       ratio Ior/Io1 came from one reading.
+     - costs margin
+     - Ratio 4.885, from the trial bench's decision point at tt and the chain
+       with the extracted core, so the target sits half an LSB above 250 Hz.
+     - Trial bench at tt: decision point at code 33.15. Chain bench at tt: code
+       33, 250.7 Hz.
+   * - 20
+     - The noise bench's 100 kOhm load added its own noise, and the idle bench
+       counted its own 20 nA mirror branch.
+     - costs margin
+     - The load is noiseless (noisy=0), and the idle bench's reference mirror
+       has its own supply.
+     - Noise bench at tt: the row dynamic_range. Idle bench at tt: the row
+       idle_current.
+   * - 21
+     - The comparator's td moved fc beyond its budget line with no row, the
+       block runs came from an uncommitted configuration, and the pole fit had
+       no committed script.
+     - costs margin
+     - td is in the crossings table and listed where it exceeds its line. The
+       block runs are committed (benches/blocks.toml, make mismatch-split, make
+       crossings).
+     - Comparator bench: +0.64% and -0.51% of fc against ±0.4%, listed
+       (comparator_delay). The pole fit is still not committed and is listed
+       (core_poles).
+   * - 22
+     - Documents disagreed on core Q, tracking and leakage.
+     - costs trust
+     - The block runs' document is replaced by the mismatch and crossings
+       documents, whose tables are written by scripts from named runs.
+     - make mismatch-split and make crossings.
+   * - 23
+     - The logic test compared the testbench's own done edge with the formula,
+       the post scripts had no tests of bad input, and a 5% tolerance hid a 3%
+       error of the third harmonic.
+     - costs trust
+     - The testbench prints the done edge it observed, every post script and
+       the logic bench are tested with missing and garbled input, and the
+       harmonic tolerances are 0.1%.
+     - tests/test_logic.py, tests/test_posts.py and tests/test_measure.py in
+       make test.
+   * - 24
+     - The replica's loop devices are L = 4 series pairs, the filter's single
+       L = 2 devices.
+     - costs margin
+     - Tried and not kept: eight single filter units in parallel moved fc
+       times t½ by -2.8% at fast_hot and -2.4% at hot_highcap, against -0.1%
+       and -0.2% with the series pairs (see the failure notes).
+     - Crossings run: fc times t½ within -0.90% to +0.08% of tt with the series
+       pairs.

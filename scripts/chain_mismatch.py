@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 """Statistics of the whole chain's mismatch run at tt, for the mismatch document."""
 
-import argparse
-import pathlib
-import sys
 
 import numpy as np
 
-from mismatch_table import SplitError, read_figures, write_between_markers
+from mismatch_table import SplitError, read_figures, table_main
 
 BEGIN = ".. begin chain table"
 END = ".. end chain table"
@@ -59,18 +56,8 @@ def render(samples, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=pathlib.Path, help="the spec folder of the signoff sim run")
-    parser.add_argument("--write", type=pathlib.Path, help="document to update between its markers")
-    args = parser.parse_args()
-    try:
-        block = render(read_chain(args.folder), args.folder)
-        if args.write:
-            write_between_markers(args.write, block, BEGIN, END)
-        else:
-            sys.stdout.write(block)
-    except SplitError as error:
-        sys.exit(f"chain_mismatch: {error}")
+    table_main(__doc__, "the spec folder of the signoff sim run",
+               lambda folder: render(read_chain(folder), folder), BEGIN, END)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 """Crossings table: each block's shortest testbench at the locked corners and the sf and fs crossings."""
 
-import argparse
-import pathlib
-import sys
 
-from mismatch_table import SplitError, read_figures, write_between_markers
+from mismatch_table import SplitError, read_figures, table_main
 
 BEGIN = ".. begin crossings table"
 END = ".. end crossings table"
@@ -74,19 +71,8 @@ def render(cells, misses, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=pathlib.Path, help="the spec folder of the signoff sim run")
-    parser.add_argument("--write", type=pathlib.Path, help="document to update between its markers")
-    args = parser.parse_args()
-    try:
-        cells, misses = collect(args.folder)
-        block = render(cells, misses, args.folder)
-        if args.write:
-            write_between_markers(args.write, block, BEGIN, END)
-        else:
-            sys.stdout.write(block)
-    except SplitError as error:
-        sys.exit(f"crossings_table: {error}")
+    table_main(__doc__, "the spec folder of the signoff sim run",
+               lambda folder: render(*collect(folder), folder), BEGIN, END)
 
 
 if __name__ == "__main__":

@@ -250,19 +250,26 @@ def write_between_markers(path, block, begin=BEGIN, end=END):
     path.write_text(text[:start] + block + text[stop + len(end) + 1:])
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=pathlib.Path, help="run folder of make mismatch-split")
+def table_main(description, folder_help, build, begin=BEGIN, end=END):
+    """Command line of a table script: build the block from a run folder, then print it or
+    write it into a document between its markers."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", type=pathlib.Path, help=folder_help)
     parser.add_argument("--write", type=pathlib.Path, help="document to update between its markers")
     args = parser.parse_args()
     try:
-        block = render(split(args.folder), read_revision(args.folder))
+        block = build(args.folder)
         if args.write:
-            write_between_markers(args.write, block)
+            write_between_markers(args.write, block, begin, end)
         else:
             sys.stdout.write(block)
     except SplitError as error:
-        sys.exit(f"mismatch_table: {error}")
+        sys.exit(f"{parser.prog}: {error}")
+
+
+def main():
+    table_main(__doc__, "run folder of make mismatch-split",
+               lambda folder: render(split(folder), read_revision(folder)))
 
 
 if __name__ == "__main__":
