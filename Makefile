@@ -50,7 +50,7 @@ test: logic
 	$(PYTHON) -m pytest -q tests
 
 # whole chain at typical
-sim: logic
+sim: logic layout
 	signoff sim $(CONFIG) chain --corner tt
 
 signoff: logic layout

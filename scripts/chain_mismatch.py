@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Statistics of the whole chain's mismatch run at tt, for the mismatch document."""
 
-
 import numpy as np
 
 from mismatch_table import SplitError, read_figures, table_main
