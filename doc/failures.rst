@@ -184,3 +184,25 @@ diode's VDS at 70 C, as the replica output level entry above says.
 
 Fix: none kept. The series pairs stay, and the tracking they give is in the
 crossings table.
+
+Replica input and output devices behind followers
+-------------------------------------------------
+
+The replica's input diode xmdr and output device xm4r (1,600 um2 each) hold
+about 83% of its mismatch, and their gates sit on ia and ior, which only Ia and
+Ior charge. We built a version, outside the tracked circuits, in which both are
+8,000 um2 (two rows of twenty 400/10 units, W/L 20, because the kit's nfet has
+no model above L = 20 um) and each gate line is driven by a low-VT source
+follower on only while cal_en is high, biased at 1.8 to 3.1 µA from a new
+10 nA output of the bias mirror. The diode drains of xmdr and xm3r got cascodes
+from vcas, because the follower's drop otherwise cost 9% of loop gain, and
+dummy gates (300/10 on ia, 90/10 on ior) set each local loop's crossover.
+
+On the replica bench it gave σ(t½) of 0.44% over 100 samples at tt against
+0.77% for the tracked replica, fc times t½ within -0.50% to +0.08% of tt at the
+five corners, and 0.10 nA with cal_en low. It was not adopted, for three
+reasons: the start-up bench rose to 1.89 to 2.14 ms against the 2.19 ms row,
+the ia gate line overshoots 10.7 to 11.4% on a 5% current step at Ib, for which
+no stability row exists yet, and the whole chain was not run with it. Its
+0.44% sits at the plan's replica-loop line (1.3% at 3σ), and the shift units
+alone leave about 0.30% of it.
