@@ -27,11 +27,11 @@ Q = 0.707 from a device ratio.
 
 | block | file | what it does |
 |---|---|---|
-| lpf2_core | circuits/lpf2_core.spice | the filter, two integrators with C = 100 pF each |
+| lpf2_core | circuits/lpf2_core.spice, layout/lpf2_core.py | the filter, two integrators with C = 100 pF each, drawn by a klayout.db script; circuits/lpf2_core_placed.spice places it beside the junctions of its wells |
 | lpf1_replica | circuits/lpf1_replica.spice | first-order copy of the lossy integrator, stepped from 2 Ior to 8 Ior during calibration |
 | cur_comparator | circuits/cur_comparator.spice | compares the replica's output with Ith = 5 Ior at a clamped node |
 | dac6 | circuits/dac6.spice | 6-bit binary-weighted current DAC, its sum loop and cascoded pMOS fan-out, with a start detector that speeds the fan line up after power-up |
-| bias_mirror | circuits/bias_mirror.spice | cascoded pMOS mirror of iref for the DAC, Idc and the core's cascode bias, with a boost of the DAC reference until it is near its final level |
+| bias_mirror | circuits/bias_mirror.spice | cascoded pMOS mirror of iref for the DAC, Idc, the core's cascode bias and the pMOS cascode line of the core's I1 mirror, with a boost of the DAC reference until it is near its final level |
 | calibration | rtl/calibration.sv | the search, synthesised to sky130_fd_sc_hd by logic/synth.tcl |
 | analog top | circuits/annlogfilter_analog.spice | the five blocks wired, code pins exposed |
 | whole IP | circuits/annlogfilter.spice | analog top and the logic netlist |
@@ -99,15 +99,26 @@ Two commands set up and run everything from a clone:
     make sim     # the whole chain at typical, through signoff
     make test    # unit tests of the logic, the converter and the measurements
 
-`make check` runs what CI runs: the logic build, the unit tests, the whole
-sign-off and the list of open items. The project needs these tools on the path:
-`signoff` (the project's sign-off; only a last line of SIGNOFF PASS is signed
-off, and SIGNOFF OPEN means that every failure is on the pending list), ngspice
-with d_cosim and Icarus's ivlng, Yosys with read_slang, Icarus Verilog, and the
-sky130A kit under $PDK_ROOT. Python 3 needs numpy, scipy and pytest
-(requirements.txt).
+`make check` runs what CI runs: the logic and layout build, the unit tests, the
+whole sign-off of both configurations (signoff/lpf2_core.toml for the drawn
+core, signoff/annlogfilter.toml for the IP) and the list of open items. Longer
+runs stay outside CI, and their tables are written into doc/ by scripts:
+
+| target | what it runs | document |
+|---|---|---|
+| make mismatch | the whole chain, 100 fixed-seed samples at tt | doc/mismatch.rst |
+| make mismatch-split | 100 samples of each block alone at tt, and 1% sensitivities | doc/mismatch.rst |
+| make crossings | each block's shortest testbench at the five corners and eight sf and fs crossings | doc/crossings.rst |
+| make layout-png | the picture of the drawn core | doc/lpf2_core_layout.png |
+
+The project needs these tools on the path: `signoff` (the project's sign-off;
+only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that
+every failure is on the pending list), ngspice with d_cosim and Icarus's ivlng,
+Yosys with read_slang, Icarus Verilog, and the sky130A kit under $PDK_ROOT.
+Python 3 needs numpy, scipy, pytest and klayout (requirements.txt); the layout
+scripts run under $PYTHON_EXE where it is set.
 
 Open items, with their reasons, are in signoff/pending, which CI prints. The
-notes on design failures met so far, the table of the plan's review with the
-run that covers each finding, and the block runs of the replica and the core
-are in doc/.
+notes on design failures met so far, the table of the plan's reviews with the
+run that covers each finding, the mismatch budget and the crossings table are
+in doc/.
