@@ -28,7 +28,7 @@ been made yet, and the list of open items says why.
      - blocks fc
      - The replica's own output pulls Ir from the comparator node, and the
        replica runs at Ia, Ib and Ith of 2, 8 and 5 Ior.
-     - Replica bench with ideal bench currents: tau_ratio 1.14 to 1.22 over
+     - Replica bench with ideal bench currents: tau_ratio 1.16 to 1.22 over
        the thirteen corners of the crossings run. Chain bench: codes 20
        (cold_lowcap) to 53 (hot_highcap), fc 248.1 to 251.4 Hz at the five
        corners.
@@ -38,7 +38,7 @@ been made yet, and the list of open items says why.
      - blocks q, stability
      - C of 100 pF, gates on moving non-capacitor nodes kept to about 1,000 um2,
        large gates on the capacitor nodes.
-     - Core bench: Q 0.718 to 0.723 over the thirteen corners of the
+     - Core bench: Q 0.718 to 0.722 over the thirteen corners of the
        crossings run. Core alone, extracted (core_ac bench of the drawn core):
        Q 0.707 to 0.715 at the five corners. Step bench: the row stability at
        the five corners. A pole list needs a committed fit and is listed
@@ -49,7 +49,7 @@ been made yet, and the list of open items says why.
      - blocks fc
      - Every replica current is a multiple of Ior from the DAC's one fan line.
      - Crossings run (core and replica benches at thirteen corners): fc times
-       t½ within -0.90% to +0.08% of tt.
+       t½ within -0.98% to +0.32% of tt.
    * - 4
      - The comparator delay followed the first inverter's trip point, which moves
        with VT and VDD, giving +1.7% and -2.4% of fc.
@@ -122,7 +122,7 @@ been made yet, and the list of open items says why.
      - cal_en high from reset, W set from a start-up run at the corner with the
        lowest Ior and twice what it needs.
      - Startup bench (supply ramp, reset state): the replica path settles in
-       1.77 to 1.98 ms over the thirteen corners of the crossings run against
+       1.78 to 1.99 ms over the thirteen corners of the crossings run against
        half the wait, 2.19 ms, a row of the project's own. Recal bench (a 20 us
        reset 5 ms after done): the rows fc_recalibrated at the five corners.
    * - 12
@@ -178,8 +178,8 @@ been made yet, and the list of open items says why.
      - blocks fc
      - Both devices cascoded from the bias mirror's pMOS cascode line, and grown
        to 1,000 um2.
-     - Core bench at tt: 248.14, 248.29 and 248.42 Hz at 1.62, 1.8 and 1.98 V.
-       Crossings run: fc times t½ within -0.90% to +0.08% of tt.
+     - Core bench at tt: 247.77, 247.93 and 248.07 Hz at 1.62, 1.8 and 1.98 V.
+       Crossings run: fc times t½ within -0.98% to +0.32% of tt.
    * - 18
      - Ground units of 200 um2, an Ior fan-out of 5,363 um2 and an Ith group of
        26,813 um2 sit below the plan's sizes.
@@ -240,5 +240,5 @@ been made yet, and the list of open items says why.
      - Tried and not kept: eight single filter units in parallel moved fc
        times t½ by -2.8% at fast_hot and -2.4% at hot_highcap, against -0.1%
        and -0.2% with the series pairs (see the failure notes).
-     - Crossings run: fc times t½ within -0.90% to +0.08% of tt with the series
+     - Crossings run: fc times t½ within -0.98% to +0.32% of tt with the series
        pairs.

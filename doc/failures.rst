@@ -142,9 +142,9 @@ follow it, which was most of the replica-to-core tracking error over the corners
 
 Fix: both mirror devices have a cascode (xpc1, xpc2) whose gate is the bias
 mirror's own pMOS cascode line, so both sit at the same VSD of about 0.2 V, and
-the devices grew from 500 to 1,000 um2. The core bench at tt now gives 248.14,
-248.29 and 248.42 Hz at 1.62, 1.8 and 1.98 V, and fc times t½ stays within
--0.90 to +0.08% of tt over the thirteen corners of the crossings run.
+the devices grew from 500 to 1,000 um2. The core bench at tt now gives 247.77,
+247.93 and 248.07 Hz at 1.62, 1.8 and 1.98 V, and fc times t½ stays within
+-0.98 to +0.32% of tt over the thirteen corners of the crossings run.
 
 One reference for every sink
 ----------------------------
