@@ -94,8 +94,10 @@ been made yet, and the list of open items says why.
      - costs CI time
      - The chain runs the logic through d_cosim; thd and noise find their code
        by .ac search without the logic.
-     - One chain run at tt takes about 110 s of CPU; the whole
-       sign-off takes about 26 minutes on 8 cores, led by the idle bench.
+     - One chain run at tt with the extracted core takes about 186 s of CPU.
+       The CI run on a clean clone took 21.4 minutes on 8 cores (105 minutes
+       of CPU). The idle bench fell from 1,233 to about 725 s of CPU with KLU,
+       at the same supply current.
    * - 9
      - The replica's loop devices were 1,000 um2, so its gain error reached 4.2%
        of fc at 3 sigma.

@@ -54,32 +54,45 @@ A reset after done starts a fresh calibration.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-one `signoff run signoff/annlogfilter.toml` of this revision; the bench and the
-corners are named beside each. The five corners are tt, slow_cold, fast_hot,
-cold_lowcap and hot_highcap, and the mismatch run is ten fixed-seed samples at
-tt.
+Two runs of this revision stand behind the table. The extracted column is the
+CI run of `.ci/run` on a clean clone at commit 3faf560, in which the chain and
+every bench that includes the core simulate the drawn core as Magic extracts it
+(signoff/annlogfilter.toml gives lpf2_core its layout), with every other block as
+schematic. The schematic column is `signoff sim signoff/annlogfilter.toml` with
+every bench and `--schematic`, on the same commit. The five corners are tt,
+slow_cold, fast_hot, cold_lowcap and hot_highcap, and the mismatch run is ten
+fixed-seed samples at tt. The search's target was set on the extracted core, so
+the schematic lands about 2% higher: extraction adds about 2 pF of wiring and
+well overlap to each capacitor node that the schematic core no longer carries.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| corner frequency after calibration | 237.5 to 262.5 Hz | 245.2 to 254.6 Hz (tt 249.8 Hz, code 31) | chain bench, five corners |
-| corner frequency, mismatch | 237.5 to 262.5 Hz | 244.0 to 254.7 Hz | chain bench, ten samples at tt |
-| corner frequency after a recalibration | 237.5 to 262.5 Hz | 245.2 to 254.6 Hz, the same code as the first calibration at every corner | recal bench, five corners |
-| Q | 0.6364 to 0.7778 | 0.689 to 0.713 | chain bench, five corners and ten samples |
-| passband gain | -1 to +1 dB | -0.01 to 0.51 dB | chain bench, five corners and ten samples |
-| calibration time | 12 ms | 10.05 ms | chain bench, five corners |
-| THD, 50 Hz, m = 0.5 | 1% | 0.79% | thd bench, tt |
-| dynamic range | 48 dB | 51.9 dB (noise from .noise, 0.5 to 250 Hz) | noise bench, tt |
-| supply current after calibration | 1 uA | 0.234 uA (logic leakage from a kit-cell copy held in reset) | idle bench, tt |
-| step overshoot | 10% | 3.8 to 4.1% | step bench, five corners |
-| DAC span below and above code 28 | 35% each | 37.1% and 46.4% | dac bench, five corners |
-| DAC one-LSB overshoot | 10% | 0.3 to 1.2% | dac bench, five corners |
-| comparator clamp overshoot | 10% | 0.48 to 0.84% | comparator bench, five corners |
-| logic testbench | 0 failures, 64 cases, 0 unknowns after reset | 0, 64, 0 | logic bench (Icarus, RTL and gate netlist) |
-| search decisions in ngspice | 0 wrong trials | 0 | decisions bench, five corners |
-| replica start-up | 2.19 ms (half the wait) | 1.64 to 1.89 ms | startup bench, five corners |
-| model against transistors | 3% | not built | pending |
-| flow slack and routing | 0 | not built | pending |
+| row | limit | extracted core | schematic | bench, corners |
+|---|---|---|---|---|
+| corner frequency after calibration | 237.5 to 262.5 Hz | 248.1 to 251.4 Hz (tt 250.7 Hz, codes 20 to 53) | 253.0 to 256.8 Hz | chain, five corners |
+| corner frequency, mismatch | 237.5 to 262.5 Hz | 241.5 to 254.1 Hz | 248.5 to 258.0 Hz | chain, ten samples at tt |
+| corner frequency after a recalibration | 237.5 to 262.5 Hz | 248.1 to 251.4 Hz, the same code as the first search at every corner | 253.0 to 256.8 Hz, the same codes | recal, five corners |
+| Q | 0.6364 to 0.7778 | 0.709 to 0.723 (ten samples 0.712 to 0.727) | 0.708 to 0.723 | chain, five corners |
+| passband gain | -1 to +1 dB | -0.28 to -0.19 dB (ten samples -0.33 to +0.02 dB) | -0.28 to -0.18 dB | chain, five corners |
+| calibration time | 12 ms | 10.05 ms | 10.05 ms | chain, five corners |
+| THD, 50 Hz, m = 0.5 | 1% | 0.65% | 0.64% | thd, tt |
+| dynamic range | 48 dB | 55.4 dB (noise from .noise, 0.5 to 250 Hz) | 55.3 dB | noise, tt |
+| supply current after calibration | 1 uA | 0.236 uA (logic leakage from a kit-cell copy held in reset) | 0.236 uA | idle, tt |
+| step overshoot | 10% | 4.5 to 4.9% | 4.5 to 4.9% | step, five corners |
+| DAC span below and above code 28 | 35% each | 37.1% and 46.4% at least | the same (no core in the bench) | dac, five corners |
+| DAC one-LSB overshoot | 10% | 0.09 to 0.66% | the same | dac, five corners |
+| comparator clamp overshoot | 10% | 0.48 to 0.84% | the same | comparator, five corners |
+| logic testbench | 0 failures, 64 cases, 0 unknowns after reset | 0, 64, 0 | the same | logic (Icarus, RTL and gate netlist) |
+| search decisions in ngspice | 0 wrong trials | 0 | 0 | decisions, five corners |
+| replica start-up | 2.19 ms (half the wait) | 1.78 to 1.99 ms | 1.78 to 1.99 ms | startup, five corners |
+| core Q, drawn core alone | 0.6364 to 0.7778 | 0.707 to 0.715 | 0.707 to 0.713 | core_ac in signoff/lpf2_core.toml, five corners |
+| model against transistors | 3% | not built | | pending |
+| flow slack and routing | 0 | not built | | pending |
+
+The drawn core passes the kit's KLayout DRC and Magic's rules with no error and
+matches its schematic in LVS (signoff/lpf2_core.toml, SIGNOFF PASS in the same CI
+run). It measures 927 by 198 um. The 100-sample mismatch run of the whole chain
+with the extracted core gives σ = 1.69% of fc (240.2 to 261.9 Hz, every sample
+inside the limits), twice the 0.8% we aim at; doc/mismatch.rst gives the run and
+the split of that σ by block.
 
 The calibration logic runs in the chain, recal, idle and decisions benches as
 the synthesised gate netlist in Icarus through ngspice's d_cosim, with a kit
@@ -88,9 +101,11 @@ kit's cells at transistor level did not reproduce the gate-level decisions in
 ngspice. In the idle bench a kit-cell copy of the same netlist, held in reset,
 sits on the supply and stands in for the logic's leakage after calibration.
 
-One chain run at tt takes about 110 s of CPU. The whole sign-off takes about
-26 minutes on 8 cores, most of it the idle bench, whose kit-cell copy of the
-logic costs about 21 minutes of CPU.
+One chain run at tt with the extracted core takes about 186 s of CPU. The CI run
+above took 21.4 minutes on 8 cores (105 minutes of CPU), led by the chain and
+recal benches and the idle bench's 12 minutes.
+
+![drawn core](doc/lpf2_core_layout.png)
 
 ## Using it
 
