@@ -96,8 +96,8 @@ print thd_pct h2_pct
 * junction leakage into the capacitor nodes at 70 C
 option temp=70
 op
-let leak_x1_pa = -1e12*(@d.xdut.xwells.dwell1[id] + @m.xdut.xcore.xm21.msky130_fd_pr__nfet_01v8[ibd] - @d.xdut.xcore.xtrim1.dsky130_fd_pr__diode_pw2nd_05v5[id])
-let leak_x2_pa = -1e12*(@d.xdut.xwells.dwell2[id] + @m.xdut.xcore.xm22.msky130_fd_pr__nfet_01v8[ibd] - @d.xdut.xcore.xtrim2.dsky130_fd_pr__diode_pw2nd_05v5[id])
+let leak_x1_pa = -1e12*(@d.xdut.xwells.dwell1[id] + @m.xdut.xcore.xm21.msky130_fd_pr__nfet_01v8[ibd] + @m.xdut.xcore.xm31.msky130_fd_pr__nfet_01v8[ibd] - @d.xdut.xcore.xtrim1.dsky130_fd_pr__diode_pw2nd_05v5[id])
+let leak_x2_pa = -1e12*(@d.xdut.xwells.dwell2[id] + @m.xdut.xcore.xm22.msky130_fd_pr__nfet_01v8[ibd] + @m.xdut.xcore.xm32.msky130_fd_pr__nfet_01v8[ibd] - @d.xdut.xcore.xtrim2.dsky130_fd_pr__diode_pw2nd_05v5[id])
 let leak_x_worst_pa = max(abs(leak_x1_pa), abs(leak_x2_pa))
 print leak_x_worst_pa leak_x1_pa leak_x2_pa
 .endc

@@ -25,8 +25,8 @@ xm21  d21 in x1 x1   sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401.2 pd=4
 * shift unit, carries Io1*Ie/I1, shares the x1 well with xm31
 xm31  b1 b1 x1 x1    sky130_fd_pr__nfet_01v8 w=400 l=2 as=58 ad=58 ps=401.2 pd=401.2
 * shift unit, diode for Io1; gate and source move together, so its gate is not a load on b1
-* Its drain stripes are contacted 0.29 um stripes, and their junction leaks about 12 pA into
-* b1 at 70 C, 0.2% of Io1 on a node that is not a capacitor node.
+* Its drain stripes are contacted 0.29 um stripes, whose junction takes about 12 pA at 70 C
+* from b1 into the x1 well, 0.2% of Io1; the trim diode takes it out of x1 again.
 xc1a  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xc1b  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xc1c  x1 vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
@@ -91,9 +91,9 @@ xco   out vcas dout vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.6 p
 * leakage trim
 * An n+ diffusion in the grounded p-well on each capacitor node draws out about what the
 * x-well and the shift units' drains leak in at 70 C, so the net stays under 0.2% of Io1.
-* Drawn 15 x 20 um against the drawn x pockets of 10,927 um2. The core bench reads -0.3 to
-* +0.4 pA net into x1 and x2 at 70 C (fast_hot, hot_highcap).
-xtrim1 vss x1 sky130_fd_pr__diode_pw2nd_05v5 area=300 perim=70
-xtrim2 vss x2 sky130_fd_pr__diode_pw2nd_05v5 area=300 perim=70
+* Drawn 20 x 20 um. The drains of the Io diodes xm31 and xm32 leak into the same wells as
+* those of xm21 and xm22, and the leakage bench of the drawn core counts both.
+xtrim1 vss x1 sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80
+xtrim2 vss x2 sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80
 
 .ends lpf2_core

@@ -17,10 +17,10 @@
 * pocket is a hole of the n-well ring, and all three are drawn at the height of the x pockets.
 dwell1 x1 vdd pwell_dnw area=10927 pj=514
 dwell2 x2 vdd pwell_dnw area=10927 pj=514
-dwell0 vss vdd pwell_dnw area=16796 pj=732
+dwell0 vss vdd pwell_dnw area=17334 pj=752
 
 * deep n-well to substrate
-xdnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=41317 perim=1568
+xdnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=41885 perim=1588
 .ends lpf2_core_wells
 
 .subckt lpf2_core_placed vdd vss in out b1 b2 x1 x2 vcas pcas

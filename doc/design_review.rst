@@ -96,8 +96,9 @@ been made yet, and the list of open items says why.
        by .ac search without the logic.
      - One chain run at tt with the extracted core takes about 186 s of CPU.
        The CI run on a clean clone took 21.4 minutes on 8 cores (105 minutes
-       of CPU). The idle bench fell from 1,233 to about 725 s of CPU with KLU,
-       at the same supply current.
+       of CPU). The idle bench fell from 1,233 to about 725 s of CPU with KLU;
+       on the same netlist its current changed only by the bench's own 20 nA
+       mirror branch, which it no longer counts.
    * - 9
      - The replica's loop devices were 1,000 um2, so its gain error reached 4.2%
        of fc at 3 sigma.

@@ -35,7 +35,7 @@ DEVICES = {
 }
 
 # trim diodes in the grounded pocket: cathode net, width, height (um)
-TRIMS = {"xtrim1": ("x1", 15.0, 20.0), "xtrim2": ("x2", 15.0, 20.0)}
+TRIMS = {"xtrim1": ("x1", 20.0, 20.0), "xtrim2": ("x2", 20.0, 20.0)}
 
 # MIM units: capm side, gap, and which plate each position of the row takes
 MIM_SIDE = 110.0
