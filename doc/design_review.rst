@@ -38,7 +38,7 @@ been made yet, and the list of open items says why.
      - blocks q, stability
      - C of 100 pF, gates on moving non-capacitor nodes kept to about 1,000 um2,
        large gates on the capacitor nodes.
-     - Core bench: Q 0.718 to 0.722 over the thirteen corners of the
+     - Core bench: Q 0.717 to 0.722 over the thirteen corners of the
        crossings run. Core alone, extracted (core_ac bench of the drawn core):
        Q 0.707 to 0.715 at the five corners. Step bench: the row stability at
        the five corners. A pole list needs a committed fit and is listed
@@ -49,7 +49,7 @@ been made yet, and the list of open items says why.
      - blocks fc
      - Every replica current is a multiple of Ior from the DAC's one fan line.
      - Crossings run (core and replica benches at thirteen corners): fc times
-       t½ within -0.98% to +0.32% of tt.
+       t½ within -0.94% to +0.32% of tt.
    * - 4
      - The comparator delay followed the first inverter's trip point, which moves
        with VT and VDD, giving +1.7% and -2.4% of fc.
@@ -85,10 +85,11 @@ been made yet, and the list of open items says why.
      - Well diodes on every p-well as estimated loads, shared drains, Io1 raised,
        and a small n+ diode on each capacitor node that draws out the modelled
        well leakage.
-     - Core bench at 70 C, schematic with the drawn well areas: net leakage
-       into x1 and x2 -0.3 to +0.4 pA; about 12 pA into b1 and b2 from the
-       drain junctions of the Io diodes, 0.2% of Io1, over the plan's line.
-       Replica bench: 6.9 to 7.2 pA into xr.
+     - Leakage bench of the drawn core (every junction of the extracted
+       netlist on x1 and x2, at 70 C): -0.4 to +1.7 pA at the five corners,
+       the row core_leakage of the core's configuration. About 12 pA leaves b1
+       and b2 through the drains of the Io diodes, 0.2% of Io1. Replica bench:
+       6.9 to 7.2 pA into xr.
    * - 8
      - A whole-chain run with the logic as kit cells takes 7 to 11 minutes.
      - costs CI time
@@ -151,13 +152,14 @@ been made yet, and the list of open items says why.
        wrong area.
      - costs margin
      - Well areas read from the drawing (10,927 um2 for each x pocket), trim
-       diodes of 300 um2 sized for them, and the replica's xr well and wire
-       load taken from the drawn x1 pocket and its extracted wiring. Magic
-       extracts 120 aF/um2 of p-well over deep n-well, so the well diode carries
-       only the rest of the junction capacitance.
-     - Core bench at 70 C: -0.3 to +0.4 pA into x1 and x2 (schematic with the
-       drawn areas). Leakage of the extracted core from net currents is not
-       measured and is listed (core_leakage_extracted).
+       diodes of 400 um2 sized for them with every drain on the wells counted,
+       and the replica's xr well and wire load taken from the drawn x1 pocket
+       and its extracted wiring. Magic extracts 120 aF/um2 of p-well over deep
+       n-well, so the well diode carries only the rest of the junction
+       capacitance.
+     - Leakage bench of the drawn core at 70 C, summed over every junction on
+       x1 and x2 of the extracted netlist: -0.4 to +1.7 pA at the five corners
+       (row core_leakage, at most 8 pA).
    * - 15
      - Well diodes moved out of the drawn cell would leave any core-alone deck
        with the trim but without the wells.
@@ -182,7 +184,7 @@ been made yet, and the list of open items says why.
      - Both devices cascoded from the bias mirror's pMOS cascode line, and grown
        to 1,000 um2.
      - Core bench at tt: 247.77, 247.93 and 248.07 Hz at 1.62, 1.8 and 1.98 V.
-       Crossings run: fc times t½ within -0.98% to +0.32% of tt.
+       Crossings run: fc times t½ within -0.94% to +0.32% of tt.
    * - 18
      - Ground units of 200 um2, an Ior fan-out of 5,363 um2 and an Ith group of
        26,813 um2 sit below the plan's sizes.
@@ -243,5 +245,5 @@ been made yet, and the list of open items says why.
      - Tried and not kept: eight single filter units in parallel moved fc
        times t½ by -2.8% at fast_hot and -2.4% at hot_highcap, against -0.1%
        and -0.2% with the series pairs (see the failure notes).
-     - Crossings run: fc times t½ within -0.98% to +0.32% of tt with the series
+     - Crossings run: fc times t½ within -0.94% to +0.32% of tt with the series
        pairs.

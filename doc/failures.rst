@@ -144,7 +144,7 @@ Fix: both mirror devices have a cascode (xpc1, xpc2) whose gate is the bias
 mirror's own pMOS cascode line, so both sit at the same VSD of about 0.2 V, and
 the devices grew from 500 to 1,000 um2. The core bench at tt now gives 247.77,
 247.93 and 248.07 Hz at 1.62, 1.8 and 1.98 V, and fc times t½ stays within
--0.98 to +0.32% of tt over the thirteen corners of the crossings run.
+-0.94 to +0.32% of tt over the thirteen corners of the crossings run.
 
 One reference for every sink
 ----------------------------
@@ -206,3 +206,17 @@ the ia gate line overshoots 10.7 to 11.4% on a 5% current step at Ib, for which
 no stability row exists yet, and the whole chain was not run with it. Its
 0.44% sits at the plan's replica-loop line (1.3% at 3σ), and the shift units
 alone leave about 0.30% of it.
+
+Trim diodes sized on part of the leakage
+----------------------------------------
+
+The trim diodes were first sized from the core bench's leakage line, which added
+the well diode and the drain junctions of xm21 and xm22 but not those of the Io
+diodes xm31 and xm32, whose drains sit in the same wells. The drawn core, with
+15 x 20 um trims, then leaked 13.7 and 14.6 pA into x1 and x2 at 70 C (tt),
+against the 8 pA line, while the schematic line read under 1 pA.
+
+Fix: the leakage bench of the drawn core sums every junction that touches x1
+and x2 in the extracted netlist, whatever its device names, and the core
+bench's line counts the Io diodes' drains too. The trims are 20 x 20 um, and the
+drawn core now reads -0.4 to +1.7 pA at the five corners.
