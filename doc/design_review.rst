@@ -30,7 +30,7 @@ been made yet, and the list of open items says why.
        replica runs at Ia, Ib and Ith of 2, 8 and 5 Ior.
      - Replica bench with ideal bench currents: tau_ratio 1.16 to 1.22 over
        the thirteen corners of the crossings run. Chain bench: codes 20
-       (cold_lowcap) to 53 (hot_highcap), fc 248.1 to 251.4 Hz at the five
+       (cold_lowcap) to 53 (hot_highcap), fc 247.8 to 251.1 Hz at the five
        corners.
    * - 2
      - A 1,500 to 2,000 um2 gate on a node carrying Io1 put a pole at 4 to 9 fc,
@@ -40,7 +40,7 @@ been made yet, and the list of open items says why.
        large gates on the capacitor nodes.
      - Core bench: Q 0.717 to 0.722 over the thirteen corners of the
        crossings run. Core alone, extracted (core_ac bench of the drawn core):
-       Q 0.707 to 0.715 at the five corners. Step bench: the row stability at
+       Q 0.707 to 0.714 at the five corners. Step bench: the row stability at
        the five corners. A pole list needs a committed fit and is listed
        (core_poles).
    * - 3
@@ -96,7 +96,7 @@ been made yet, and the list of open items says why.
      - The chain runs the logic through d_cosim; thd and noise find their code
        by .ac search without the logic.
      - One chain run at tt with the extracted core takes about 186 s of CPU.
-       The CI run on a clean clone took 21.4 minutes on 8 cores (105 minutes
+       The CI run on a clean clone took 19.7 minutes on 8 cores (100 minutes
        of CPU). The idle bench fell from 1,233 to about 725 s of CPU with KLU;
        on the same netlist its current changed only by the bench's own 20 nA
        mirror branch, which it no longer counts.
@@ -116,8 +116,8 @@ been made yet, and the list of open items says why.
      - blocks fc
      - Ith is sourced into the comparator node by the DAC and the replica's
        nMOS output pulls Ir out of it directly.
-     - Comparator bench: clamp overshoot 0.48 to 0.84%. Chain bench: 251.4 Hz
-       at cold_lowcap and 248.6 Hz at hot_highcap.
+     - Comparator bench: clamp overshoot 0.48 to 0.84%. Chain bench: 251.1 Hz
+       at cold_lowcap and 248.5 Hz at hot_highcap.
    * - 11
      - After done the replica's nodes discharge, and a short reset let the
        first trial be decided before the replica had started, so the MSB was
@@ -202,7 +202,7 @@ been made yet, and the list of open items says why.
      - Ratio 4.885, from the trial bench's decision point at tt and the chain
        with the extracted core, so the target sits half an LSB above 250 Hz.
      - Trial bench at tt: decision point at code 33.15. Chain bench at tt: code
-       33, 250.7 Hz.
+       33, 250.5 Hz.
    * - 20
      - The noise bench's 100 kOhm load added its own noise, and the idle bench
        counted its own 20 nA mirror branch.

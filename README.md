@@ -54,8 +54,9 @@ A reset after done starts a fresh calibration.
 
 ## Results
 
-Two runs of this revision stand behind the table. The extracted column is the
-CI run of `.ci/run` on a clean clone at commit 3faf560, in which the chain and
+Two runs of commit 0f2d88a, whose circuits and benches are those of this
+revision, stand behind the table. The extracted column is the CI run of
+`.ci/run` on a clean clone, in which the chain and
 every bench that includes the core simulate the drawn core as Magic extracts it
 (signoff/annlogfilter.toml gives lpf2_core its layout), with every other block as
 schematic. The schematic column is `signoff sim signoff/annlogfilter.toml` with
@@ -67,11 +68,11 @@ well overlap to each capacitor node that the schematic core no longer carries.
 
 | row | limit | extracted core | schematic | bench, corners |
 |---|---|---|---|---|
-| corner frequency after calibration | 237.5 to 262.5 Hz | 248.1 to 251.4 Hz (tt 250.7 Hz, codes 20 to 53) | 253.0 to 256.8 Hz | chain, five corners |
-| corner frequency, mismatch | 237.5 to 262.5 Hz | 241.5 to 254.1 Hz | 248.5 to 258.0 Hz | chain, ten samples at tt |
-| corner frequency after a recalibration | 237.5 to 262.5 Hz | 248.1 to 251.4 Hz, the same code as the first search at every corner | 253.0 to 256.8 Hz, the same codes | recal, five corners |
-| Q | 0.6364 to 0.7778 | 0.709 to 0.723 (ten samples 0.712 to 0.727) | 0.708 to 0.723 | chain, five corners |
-| passband gain | -1 to +1 dB | -0.28 to -0.19 dB (ten samples -0.33 to +0.02 dB) | -0.28 to -0.18 dB | chain, five corners |
+| corner frequency after calibration | 237.5 to 262.5 Hz | 247.8 to 251.1 Hz (tt 250.5 Hz, codes 20 to 53) | 252.9 to 256.5 Hz (tt 255.4 Hz, the same codes) | chain, five corners |
+| corner frequency, mismatch | 237.5 to 262.5 Hz | 242.5 to 252.8 Hz | 248.2 to 257.8 Hz | chain, ten samples at tt |
+| corner frequency after a recalibration | 237.5 to 262.5 Hz | 247.8 to 251.1 Hz, the same code as the first search at every corner | 252.9 to 256.5 Hz, the same codes | recal, five corners |
+| Q | 0.6364 to 0.7778 | 0.708 to 0.723 (ten samples 0.713 to 0.722) | 0.708 to 0.723 | chain, five corners |
+| passband gain | -1 to +1 dB | -0.29 to -0.19 dB (ten samples -0.39 to +0.03 dB) | -0.29 to -0.18 dB | chain, five corners |
 | calibration time | 12 ms | 10.05 ms | 10.05 ms | chain, five corners |
 | THD, 50 Hz, m = 0.5 | 1% | 0.65% | 0.64% | thd, tt |
 | dynamic range | 48 dB | 55.4 dB (noise from .noise, 0.5 to 250 Hz) | 55.3 dB | noise, tt |
@@ -82,8 +83,9 @@ well overlap to each capacitor node that the schematic core no longer carries.
 | comparator clamp overshoot | 10% | 0.48 to 0.84% | the same | comparator, five corners |
 | logic testbench | 0 failures, 64 cases, 0 unknowns after reset | 0, 64, 0 | the same | logic (Icarus, RTL and gate netlist) |
 | search decisions in ngspice | 0 wrong trials | 0 | 0 | decisions, five corners |
-| replica start-up | 2.19 ms (half the wait) | 1.78 to 1.99 ms | 1.78 to 1.99 ms | startup, five corners |
-| core Q, drawn core alone | 0.6364 to 0.7778 | 0.707 to 0.715 | 0.707 to 0.713 | core_ac in signoff/lpf2_core.toml, five corners |
+| replica start-up | 2.19 ms (half the wait) | 1.77 to 1.99 ms | 1.78 to 1.99 ms | startup, five corners |
+| core Q, drawn core alone | 0.6364 to 0.7778 | 0.707 to 0.714 | 0.706 to 0.712 | core_ac in signoff/lpf2_core.toml, five corners |
+| leakage into x1 and x2 at 70 C, drawn core | 8 pA (the project's own row) | 0.8 to 1.7 pA | | core_leakage in signoff/lpf2_core.toml, five corners |
 | model against transistors | 3% | not built | | pending |
 | flow slack and routing | 0 | not built | | pending |
 
@@ -102,7 +104,7 @@ ngspice. In the idle bench a kit-cell copy of the same netlist, held in reset,
 sits on the supply and stands in for the logic's leakage after calibration.
 
 One chain run at tt with the extracted core takes about 186 s of CPU. The CI run
-above took 21.4 minutes on 8 cores (105 minutes of CPU), led by the chain and
+above took 19.7 minutes on 8 cores (100 minutes of CPU), led by the chain and
 recal benches and the idle bench's 12 minutes.
 
 ![drawn core](doc/lpf2_core_layout.png)
