@@ -150,7 +150,7 @@ xith_cascode2 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w={125*ratio
 * over, so the feed and the sink diode are the largest devices of the sink path.
 xfeed1 feed_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58 $ 16 units, 8,800 um2 for 0.18% sigma
 xfeed2 feed_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58
-xfeed_cascode sink_gate cascode feed_source vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58
+xfeed_cascode sink_gate cascode feed_source vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58 $ twice the width, as the feed carries twice the current
 xsink_bias_feed sink_bias_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=4.4 ad=36.25 as=36.25 pd=250.58 ps=250.58 $ 1 unit
 xsink_bias_feed_cascode sink_bias cascode sink_bias_source vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 

@@ -9,7 +9,7 @@
 * giving Iin*Io = I(M2)*Iout, and a sink of 2*Io at X leaves C*dVX/dt = Io*Iin/Iout - Io.
 *
 * Device units
-*   ground unit: W=20 L=10 (W/L 2, 200 um2), IC about 0.04 at 10 nA
+*   ground unit: W=40 L=20 (W/L 2, 800 um2), IC about 0.04 at 10 nA, 0.33% sigma of current
 *   shift unit : W=400 L=2 (W/L 200, 800 um2), holds VX = nUT*ln(100*Iout/Io) near 0.2 V
 *                so the DAC sinks on x1 and x2 stay saturated
 * The loop gain is (S_diode*S_shift)/(S_shift*S_ground) = 1 because both pairs use
@@ -50,8 +50,11 @@ xdum2d  x2 cl x2 x2  sky130_fd_pr__nfet_01v8 w={dummy_w} l=2 as={0.145*dummy_w} 
 xmf1  df1 b1 vss vss  sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.6 pd=80.6
 * ground unit, copy of I1
 xmp1  p1 fb vdd vdd  sky130_fd_pr__pfet_01v8 w=50 l=20 as=14.5 ad=14.5 ps=100.6 pd=100.6
+* 1,000 um2, about 0.7% sigma for the pair; its gate on fb sets a pole near 2 kHz with a zero
+* close above it, and Q and the step overshoot hold at every corner
 xpc1  fb pcas p1 vdd  sky130_fd_pr__pfet_01v8 w=50 l=0.5 as=14.5 ad=14.5 ps=100.6 pd=100.6
-* 500 um2 for 0.5% mismatch; about 1 pF keeps its pole near 60 fc at 10 nA
+* cascode, W/L 100 at 10 nA, so both mirror devices sit at the same VSD of about 0.2 V
+* below the bias mirror's pMOS cascode line; uncascoded, the copy ran 3 to 7% high with vdd
 xmp2  p2 fb vdd vdd  sky130_fd_pr__pfet_01v8 w=50 l=20 as=14.5 ad=14.5 ps=100.6 pd=100.6
 xpc2  in pcas p2 vdd  sky130_fd_pr__pfet_01v8 w=50 l=0.5 as=14.5 ad=14.5 ps=100.6 pd=100.6
 * mirror output, adds I1 into the input diode

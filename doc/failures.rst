@@ -220,3 +220,19 @@ Fix: the leakage bench of the drawn core sums every junction that touches x1
 and x2 in the extracted netlist, whatever its device names, and the core
 bench's line counts the Io diodes' drains too. The trims are 20 x 20 um, and the
 drawn core now reads -0.4 to +1.7 pA at the five corners.
+
+Well capacitance counted twice on the extracted core
+----------------------------------------------------
+
+With the drawn core in the chain, calibrated fc at tt fell from 250.9 to 246.3 Hz
+at the same code. Magic extracts 120 aF/um2 of p-well over deep n-well as a wire
+capacitor, 1.3 pF on each capacitor node, and the well diodes beside the core
+carried the same junction again. The rest of the drop was real wiring (0.5 pF
+from the dummies' gate line and about 0.3 pF more), which the schematic replica
+did not have.
+
+Fix: the well diode of the placed core keeps only the junction capacitance
+above Magic's 120 aF/um2, the replica's xr takes the drawn x1 pocket's well and
+its 0.78 pF of extracted wiring, and the search was centred again on the
+extracted core (ratio 4.885). The chain bench with the extracted core gives
+247.8 to 251.1 Hz at the five corners.
