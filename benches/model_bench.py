@@ -25,6 +25,7 @@ DAC_CODES = (0, 16, 32, 48, 63)
 REPLICA_CODES = (16, 48)
 CORE_BIAS = {"io1": 5.2e-9, "io2": 10.4e-9}
 CORE_FREQUENCIES = (50, 150, 250, 350)
+IREF = 20e-9
 FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|undefined parameter|unable to open",
                      re.IGNORECASE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -111,7 +112,7 @@ class Runner:
 
 # block runs
 
-def dac_parameters(runner, iref=20e-9):
+def dac_parameters(runner, iref=IREF):
     names = [f"{name}_{code}" for code in DAC_CODES for name in model.DAC_OUTPUTS]
     figures = runner.run("dac", "model_dac.sp", names, {"iref": iref})
     dac = {"codes": list(DAC_CODES)}
@@ -120,10 +121,10 @@ def dac_parameters(runner, iref=20e-9):
     return dac
 
 
-def core_parameters(runner, lines, code):
+def core_parameters(runner, lines, code, iref=IREF):
     """Core parameters at the DAC's currents for the code, fitted to the core's response there."""
     names = [f"h_{part}_{frequency}" for frequency in CORE_FREQUENCIES for part in ("real", "imag")]
-    figures = runner.run("core", "model_core.sp", names, {"code": code})
+    figures = runner.run("core", "model_core.sp", names, {"code": code, "iref": iref})
     # the output current leaves the core, so the bench reads it inverted
     response = [-(figures[f"h_real_{frequency}"] + 1j * figures[f"h_imag_{frequency}"])
                 for frequency in CORE_FREQUENCIES]
@@ -132,11 +133,11 @@ def core_parameters(runner, lines, code):
                           currents["is1"], currents["is2"])
 
 
-def replica_parameters(runner, lines, node_level):
+def replica_parameters(runner, lines, node_level, iref=IREF):
     runs = []
     for code in REPLICA_CODES:
         figures = runner.run(f"replica_{code}", "model_replica.sp", ["t_half_us"],
-                             {"code": code, "v_node": node_level})
+                             {"code": code, "v_node": node_level, "iref": iref})
         runs.append((model.dac_currents(lines, code), 1e-6 * figures["t_half_us"]))
     return model.fit_replica(runs)
 
@@ -165,19 +166,19 @@ def spice_number(text):
     return float(found.group(1)) * scales.get(found.group(2).lower(), 1.0)
 
 
-def block_parameters(runner):
+def block_parameters(runner, iref=IREF):
     """Every model parameter at the corner; the core is run at the code that the model's search picks."""
     comparator, node_level = comparator_parameters(runner)
-    dac = dac_parameters(runner)
+    dac = dac_parameters(runner, iref)
     lines = model.dac_lines(dac)
     parameters = {
         "logic": {"clock_period_s": CLOCK_PERIOD_S, "step_clocks": STEP_CLOCKS},
         "dac": dac,
-        "replica": replica_parameters(runner, lines, node_level),
+        "replica": replica_parameters(runner, lines, node_level, iref),
         "comparator": comparator,
     }
     code = model.calibrated_code(parameters)
-    parameters["core"], worst = core_parameters(runner, lines, code)
+    parameters["core"], worst = core_parameters(runner, lines, code, iref)
     return model.check_parameters(parameters), worst
 
 
