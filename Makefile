@@ -99,3 +99,46 @@ crossings:
 	signoff sim benches/crossings.toml core replica dac comparator startup --samples 0 \
 		-j $$(nproc) --out $(CROSSINGS_OUT)/runs > $(CROSSINGS_OUT)/runs.log
 	$(PYTHON) scripts/crossings_table.py $(CROSSINGS_OUT)/runs/spec --write doc/crossings.rst
+
+# runs behind the datasheet's plots, outside CI: the chain at the five corners,
+# then the response at each corner's calibrated code
+DATASHEET_OUT ?= /tmp/annlogfilter-datasheet
+RECORDS_OUT ?= /tmp/annlogfilter-records
+THD_OUT ?= /tmp/annlogfilter-thd
+CORNERS = tt slow_cold fast_hot cold_lowcap hot_highcap
+
+.PHONY: datasheet-runs datasheet-plots
+datasheet-runs: logic layout
+	mkdir -p $(DATASHEET_OUT)
+	git rev-parse --short HEAD > $(DATASHEET_OUT)/revision
+	signoff sim $(CONFIG) chain --samples 0 -j $$(nproc) --out $(DATASHEET_OUT)/chain > $(DATASHEET_OUT)/chain.log
+	set -e; for corner in $(CORNERS); do \
+		code=$$(awk '/^code = / {printf "%d", $$3}' $(DATASHEET_OUT)/chain/spec/chain/$$corner/run.log); \
+		test -n "$$code" || { echo "no code in the chain run at $$corner" >&2; exit 1; }; \
+		signoff sim benches/datasheet.toml response --corner $$corner --at code=$$code --samples 0 \
+			--out $(DATASHEET_OUT)/response_$$corner > $(DATASHEET_OUT)/response_$$corner.log; \
+	done
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --datasheet $(DATASHEET_OUT) --records $(RECORDS_OUT) \
+		--thd $(THD_OUT) --mismatch $(MISMATCH_OUT) --out doc
+
+# the model's long records: mismatch draws, fc against iref at three corners, noise, outside CI
+RECORDS_OUT ?= /tmp/annlogfilter-records
+RECORDS_IREF = 12n,13n,14n,15n,16n,17n,18n,19n,20n,21n,22n,23n,24n,25n,26n,27n,28n,29n,30n
+
+.PHONY: model-records
+model-records: logic layout
+	mkdir -p $(RECORDS_OUT)
+	{ git rev-parse --short HEAD; git status --short circuits benches/model_* model/annlogfilter_model.py \
+		scripts/model_records.py; } > $(RECORDS_OUT)/revision
+	ln -sfn $(abspath $(MISMATCH_OUT)) $(RECORDS_OUT)/split
+	signoff sim benches/model_records.toml parameters --corner tt,cold_lowcap,hot_highcap \
+		--at iref=$(RECORDS_IREF) -j 2 --out $(RECORDS_OUT)/parameters > $(RECORDS_OUT)/parameters.log
+	signoff sim benches/model_records.toml model_noise --corner tt -j 2 \
+		--out $(RECORDS_OUT)/model_noise > $(RECORDS_OUT)/model_noise.log
+	signoff sim $(CONFIG) noise --corner tt --samples 0 -j 2 \
+		--out $(RECORDS_OUT)/noise > $(RECORDS_OUT)/noise.log
+	$(PYTHON) scripts/model_records.py iref $(RECORDS_OUT) --write doc/model.rst
+	$(PYTHON) scripts/model_records.py noise $(RECORDS_OUT) --write doc/model.rst
+	$(PYTHON) scripts/model_records.py mismatch $(RECORDS_OUT) --write doc/model.rst

@@ -28,6 +28,9 @@ meas tran c1 find v(code1) at=10.7m
 meas tran c0 find v(code0) at=10.7m
 let code = (c5 gt 0.9)*32+(c4 gt 0.9)*16+(c3 gt 0.9)*8+(c2 gt 0.9)*4+(c1 gt 0.9)*2+(c0 gt 0.9)
 print code
+let code_now = (v(code5) gt 0.9)*32+(v(code4) gt 0.9)*16+(v(code3) gt 0.9)*8+(v(code2) gt 0.9)*4+(v(code1) gt 0.9)*2+(v(code0) gt 0.9)
+let done_now = v(done) gt 0.9
+wrdata calibration.dat code_now done_now
 let iin_a = i(vmin)
 let iout_a = i(vmout)
 linearize iin_a iout_a
