@@ -236,3 +236,34 @@ above Magic's 120 aF/um2, the replica's xr takes the drawn x1 pocket's well and
 its 0.78 pF of extracted wiring, and the search was centred again on the
 extracted core (ratio 4.885). The chain bench with the extracted core gives
 247.8 to 251.1 Hz at the five corners.
+
+Model's replica run on ideal currents
+-------------------------------------
+
+The model's first replica run fed the replica from ideal sources at the DAC's
+currents, which the DAC testbench reads with the sink nodes held at 0.2 V and
+Ith at 0.6 V. In the analog top, xr sits at 0.11 to 0.15 V and the comparator
+node at 0.56 to 0.67 V, and isr draws less there. The model's decision time was
+then 0.5 to 1.6 µs longer than the trial bench's at the same code, and the
+model's search landed one or two codes above the chain's (34 against 32 at
+slow_cold). The core run at fixed ideal bias had the same fault in the core's
+sinks, and its fitted C·n·UT moved 1% between 5.2 nA and the code's own bias.
+
+Fix: the replica and core runs of the model are fed by bias_mirror and dac6 at
+a code, as in the analog top. The DAC's fitted lines still give the currents
+that the model's equations use, and the fitted replica time constant and delay,
+and the core's extra loss, take up what the real node levels change.
+
+Model's core fit with one loss term
+-----------------------------------
+
+The core's response at the chain's tones was first fitted with C·n·UT, a loss
+on the first stage, an output pole and a gain. At 0 C the fit left 1% of
+residual and put fc 1.1 to 1.4% below the core's own response, because the
+sink on x2 at its real level changes the second stage's damping, which that set
+cannot reach. A loss on the first stage only trades against the gain, so the
+fit did not settle on it either.
+
+Fix: the extra loss is carried by the second stage. The residual is 0.2% at the
+five corners and the model's fc at the calibrated code lands within 0.2% of the
+core's own response.
