@@ -139,6 +139,7 @@ model-records: logic layout
 		--out $(RECORDS_OUT)/model_noise > $(RECORDS_OUT)/model_noise.log
 	signoff sim $(CONFIG) noise --corner tt --samples 0 -j 2 \
 		--out $(RECORDS_OUT)/noise > $(RECORDS_OUT)/noise.log
+	$(PYTHON) scripts/model_records.py parameters $(RECORDS_OUT) --write doc/model.rst
 	$(PYTHON) scripts/model_records.py iref $(RECORDS_OUT) --write doc/model.rst
 	$(PYTHON) scripts/model_records.py noise $(RECORDS_OUT) --write doc/model.rst
 	$(PYTHON) scripts/model_records.py mismatch $(RECORDS_OUT) --write doc/model.rst

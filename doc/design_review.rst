@@ -165,8 +165,10 @@ been made yet, and the list of open items says why.
        with the trim but without the wells.
      - can fail model_fc
      - circuits/lpf2_core_placed.spice places lpf2_core beside its wells, and
-       the analog top, the core bench and the core_ac bench all use it.
+       the analog top, the core bench, the core_ac bench and the model's core
+       run all use it.
      - core_ac bench on the extracted core: core_q met at the five corners.
+       Model bench: model_fc 0.14 to 1.19% at the five corners.
    * - 16
      - is1, is2 and isr share one sink reference (a 4,400 um2 feed and a 1,152
        um2 diode), and a common sink error moves calibrated fc about twice
@@ -247,3 +249,23 @@ been made yet, and the list of open items says why.
        and -0.2% with the series pairs (see the failure notes).
      - Crossings run: fc times t½ within -0.94% to +0.32% of tt with the series
        pairs.
+   * - 25
+     - The model's replica and core runs used ideal currents at the DAC
+       testbench's node levels, where the sinks draw more than at the analog
+       top's levels. The model's search landed one or two codes above the
+       chain's.
+     - can fail model_fc
+     - The model's replica and core runs are fed by bias_mirror and dac6 at a
+       code, and the core's fitted extra loss sits on the second stage (see
+       the failure notes).
+     - Model bench: the chain's code at four corners and one code below it at
+       cold_lowcap, model_fc 0.14 to 1.19%.
+   * - 26
+     - The calibration logic had only its Icarus testbench and Yosys netlist.
+       The kit's flow had not placed, routed or timed it.
+     - blocks the flow rows
+     - The flow bench runs the kit's OpenROAD flow on the RTL with the slow and
+       fast Liberty views and a 5% derate, and times each corner in a session
+       of its own on the routed database.
+     - Flow bench: worst setup slack 4.30 ns, worst hold slack 0.15 ns, no
+       routing violation.

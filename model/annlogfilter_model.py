@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import corner_hz, fit_lowpass  # noqa: E402
@@ -239,6 +239,26 @@ def calibrated_code(parameters):
     return search(lambda trial: crossed(trial, lines, parameters))
 
 
+def target_code(parameters):
+    """The code, as a real number, at which the comparator trips exactly at the Nth clock.
+
+    The search settles on the integer at or below it, so this is the code without the
+    search's quantisation."""
+    lines = dac_lines(parameters["dac"])
+    logic = parameters["logic"]
+    deadline = logic["step_clocks"] * logic["clock_period_s"]
+
+    def margin(code):
+        currents = dac_currents(lines, code)
+        return (half_step_time(currents, parameters["replica"])
+                + comparator_delay(currents["ith"], parameters["comparator"]) - deadline)
+
+    low, high = 0, 2 ** BITS - 1
+    if margin(low) < 0 or margin(high) >= 0:
+        raise ModelError("the comparator's trip at the Nth clock lies outside the DAC's codes")
+    return float(brentq(margin, low, high, xtol=1e-9))
+
+
 def calibrate(parameters):
     lines = dac_lines(parameters["dac"])
     code = calibrated_code(parameters)
@@ -246,6 +266,47 @@ def calibrate(parameters):
     figures = filter_figures(currents["io1"], currents["io2"], currents["is1"], currents["is2"], parameters["core"])
     figures["code"] = code
     return figures
+
+
+# noise
+#
+# ngspice has no periodic noise analysis, so the model takes the input-referred density
+# of a .noise run at the quiescent point and shapes it by its own |H|. A log-domain core
+# is companding, and its noise rises with the signal, so this is a small-signal estimate.
+
+def output_noise_density(frequency_hz, input_density, io1, io2, is1, is2, core):
+    magnitude = np.abs(core_transfer(frequency_hz, io1, io2, is1, is2, core))
+    return np.asarray(input_density, dtype=float) * magnitude
+
+
+def band_rms(frequency_hz, density, low_hz, high_hz):
+    """rms of a noise density over a band, a power law between points as ngspice integrates."""
+    frequency = np.asarray(frequency_hz, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if frequency.ndim != 1 or frequency.shape != power.shape or frequency.size < 2:
+        raise ModelError("a noise density needs two or more points at as many frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power))) or np.any(power <= 0):
+        raise ModelError("a noise density must be positive and finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ModelError("the frequencies of a noise density must be positive and rising")
+    slack = 1e-6
+    if not frequency[0] * (1 - slack) <= low_hz < high_hz <= frequency[-1] * (1 + slack):
+        raise ModelError(f"the band {low_hz:g} to {high_hz:g} Hz is not inside {frequency[0]:g} to "
+                         f"{frequency[-1]:g} Hz")
+
+    # band edges on the log-log line between their neighbours
+    low_hz, high_hz = max(low_hz, frequency[0]), min(high_hz, frequency[-1])
+    inside = (frequency > low_hz) & (frequency < high_hz)
+    edges = np.exp(np.interp(np.log([low_hz, high_hz]), np.log(frequency), np.log(power)))
+    points = np.concatenate([[low_hz], frequency[inside], [high_hz]])
+    values = np.concatenate([[edges[0]], power[inside], [edges[1]]])
+
+    ratio = points[1:] / points[:-1]
+    rise = np.log(values[1:] / values[:-1]) / np.log(ratio) + 1
+    flat = np.abs(rise) < 1e-9
+    pieces = values[:-1] * points[:-1] * np.where(
+        flat, np.log(ratio), (ratio ** np.where(flat, 1.0, rise) - 1) / np.where(flat, 1.0, rise))
+    return float(np.sqrt(np.sum(pieces)))
 
 
 def main(argv):

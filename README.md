@@ -86,8 +86,8 @@ well overlap to each capacitor node that the schematic core no longer carries.
 | replica start-up | 2.19 ms (half the wait) | 1.77 to 1.99 ms | 1.78 to 1.99 ms | startup, five corners |
 | core Q, drawn core alone | 0.6364 to 0.7778 | 0.707 to 0.714 | 0.706 to 0.712 | core_ac in signoff/lpf2_core.toml, five corners |
 | leakage into x1 and x2 at 70 C, drawn core | 8 pA (the project's own row) | 0.8 to 1.7 pA | | core_leakage in signoff/lpf2_core.toml, five corners |
-| model against transistors | 3% | not built | | pending |
-| flow slack and routing | 0 | not built | | pending |
+| model against transistors | 3% | 0.14 to 1.19% (model 248.2 to 251.0 Hz, chain 247.8 to 251.1 Hz, the same code but at cold_lowcap, 19 against 20) | | model, five corners |
+| logic flow: worst setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 4.30 ns (slow), 0.15 ns (fast), 0 | | flow (the kit's OpenROAD flow, slow and fast Liberty, 5% derate) |
 
 The drawn core passes the kit's KLayout DRC and Magic's rules with no error and
 matches its schematic in LVS (signoff/lpf2_core.toml, SIGNOFF PASS in the same CI
