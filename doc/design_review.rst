@@ -260,12 +260,3 @@ been made yet, and the list of open items says why.
        the failure notes).
      - Model bench: the chain's code at four corners and one code below it at
        cold_lowcap, model_fc 0.14 to 1.19%.
-   * - 26
-     - The calibration logic had only its Icarus testbench and Yosys netlist.
-       The kit's flow had not placed, routed or timed it.
-     - blocks the flow rows
-     - The flow bench runs the kit's OpenROAD flow on the RTL with the slow and
-       fast Liberty views and a 5% derate, and times each corner in a session
-       of its own on the routed database.
-     - Flow bench: worst setup slack 4.30 ns, worst hold slack 0.15 ns, no
-       routing violation.
