@@ -143,3 +143,15 @@ model-records: logic layout
 	$(PYTHON) scripts/model_records.py iref $(RECORDS_OUT) --write doc/model.rst
 	$(PYTHON) scripts/model_records.py noise $(RECORDS_OUT) --write doc/model.rst
 	$(PYTHON) scripts/model_records.py mismatch $(RECORDS_OUT) --write doc/model.rst
+
+# distortion against the modulation index at tt, the large-signal model beside the schematic core, outside CI
+THD_RUN = $(THD_OUT)/runs/spec/model_thd/tt
+
+.PHONY: model-thd
+model-thd:
+	mkdir -p $(THD_OUT)
+	{ git rev-parse --short HEAD; git status --short circuits benches/model_* model scripts/thd_record.py; } \
+		> $(THD_OUT)/revision
+	signoff sim benches/model_thd.toml model_thd --corner tt --samples 0 --out $(THD_OUT)/runs > $(THD_OUT)/runs.log
+	$(PYTHON) scripts/thd_record.py table $(THD_RUN)
+	cp $(THD_RUN)/thd_vs_m.csv $(THD_OUT)/thd_vs_m.csv

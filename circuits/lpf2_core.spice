@@ -50,8 +50,8 @@ xdum2d  x2 cl x2 x2  sky130_fd_pr__nfet_01v8 w={dummy_w} l=2 as={0.145*dummy_w} 
 xmf1  df1 b1 vss vss  sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.6 pd=80.6
 * ground unit, copy of I1
 xmp1  p1 fb vdd vdd  sky130_fd_pr__pfet_01v8 w=50 l=20 as=14.5 ad=14.5 ps=100.6 pd=100.6
-* 1,000 um2, about 0.7% sigma for the pair; its gate on fb sets a pole near 2 kHz with a zero
-* close above it, and Q and the step overshoot hold at every corner
+* 1,000 um2, about 0.7% sigma for the pair; about 5 pF of gate on fb, a pole near 5.7 kHz at
+* the 10 nA of I1 (gm/C at the operating point), and Q and the step overshoot hold at every corner
 xpc1  fb pcas p1 vdd  sky130_fd_pr__pfet_01v8 w=50 l=0.5 as=14.5 ad=14.5 ps=100.6 pd=100.6
 * cascode, W/L 100 at 10 nA, so both mirror devices sit at the same VSD of about 0.2 V
 * below the bias mirror's pMOS cascode line; uncascoded, the copy ran 3 to 7% high with vdd

@@ -267,3 +267,15 @@ fit did not settle on it either.
 Fix: the extra loss is carried by the second stage. The residual is 0.2% at the
 five corners and the model's fc at the calibrated code lands within 0.2% of the
 core's own response.
+
+Noise band cut short at 223 Hz
+------------------------------
+
+The noise testbench integrated .noise over a sweep of 20 points a decade from
+0.5 to 250 Hz. ngspice ends such a sweep at its last grid point at or below the
+stop frequency, which is 223 Hz, so the printed dynamic range of 55.4 dB left
+out the top of the band. The model's noise record showed it, because it
+integrates the same spectrum to 250 Hz.
+
+Fix: the testbench adds a linear sweep from the decade sweep's last point to
+250 Hz, and the two totals add in power. It now gives 54.9 dB at tt.

@@ -1,0 +1,207 @@
+annlogfilter datasheet
+======================
+
+annlogfilter is a second-order log-domain Butterworth low-pass filter for the
+analog front end of an ECG or biopotential chip on SKY130. It takes a signal
+current around an internal bias and gives out the filtered current, with its
+corner at 250 Hz within 5% over process, supply, temperature and mismatch. The
+corner is set by bias currents rather than resistors, and a replica of the
+filter's lossy integrator, stepped at power-up and timed against the clock by a
+successive-approximation search, sets those currents. The whole IP draws about
+0.24 µA after calibration.
+
+Every figure on this page names the run that made it and says whether it comes
+from the extracted layout of the filter core, from the schematic or from the
+behavioural model. "Extracted" means the whole circuit with the drawn core as
+Magic extracts it and every other block as schematic with estimated junctions
+and wire loads.
+
+Block diagram
+-------------
+
+::
+
+   iref ──► bias_mirror ──► dac6 ──Io1, Io2───────────► lpf2_core ◄── iin (+ Idc)
+    20 nA              │     ▲    └─Ior, Ia, Ib, Ith──► lpf1_replica    └──► iout
+                       │     │ code[5:0]                  │ Ir
+                       └─ Idc│                     cur_comparator ──cmp──┐
+                             │                                           ▼
+    clk (32.768 kHz), rst_n ─┴──────────────────────────────► calibration (logic)
+                                            code, step, cal_en, done ◄───┘
+
+The core (lpf2_core) holds two log-domain integrators of 100 pF of MIM each,
+biased at Io1 and Io2 = 2·Io1, which sets Q = 0.707 by a current ratio. The
+replica (lpf1_replica) is a first-order copy of the lossy integrator. During
+calibration its input steps from 2·Ior to 8·Ior, and the comparator reports
+whether its output has passed 5·Ior, half of the step, four clocks later. Ior,
+Io1 and Io2 all come from one 6-bit DAC, so the code that puts the replica's
+half-step time on four clock periods also puts the core's corner on 250 Hz.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - iref
+     - input
+     - reference current, 20 nA sunk from the pin by the user
+   * - iin
+     - input
+     - signal current around the internal Idc of 10 nA, up to ±5 nA
+       (modulation index m = 0.5) for the distortion given below
+   * - iout
+     - output
+     - Idc plus the filtered signal, into a next stage held at 0.4 to 1.2 V
+   * - clk
+     - input
+     - 32.768 kHz calibration clock, which may stop once done is asserted
+   * - rst_n
+     - input
+     - asynchronous reset, active low; its release starts a calibration
+   * - done
+     - output
+     - asserted when the calibration has finished
+   * - code[5:0]
+     - output
+     - the calibrated bias code, held until the next reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - min
+     - typ
+     - max
+     - note
+   * - supply vdd
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+     -
+   * - temperature
+     - 0 °C
+     - 27 °C
+     - 70 °C
+     - calibration runs at the operating temperature
+   * - reference iref
+     - IREF_MIN
+     - 20 nA
+     - IREF_MAX
+     - IREF_NOTE
+   * - clock
+     -
+     - 32.768 kHz
+     -
+     - the search's timing is counted in clock periods, so the corner scales
+       with the clock frequency
+   * - next stage level at iout
+     - 0.4 V
+     - 0.8 V
+     - 1.2 V
+     -
+
+Characteristics
+---------------
+
+CHARACTERISTICS
+
+Calibration
+-----------
+
+A calibration starts when rst_n is released and runs with the logic's default
+counts W = 144, N = 4 and S = 32:
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - clocks
+     - time
+     - what happens
+   * - reset synchroniser and wait
+     - W = 144
+     - 4.39 ms
+     - the bias, DAC and replica paths settle with the code at 100000
+   * - each of six trials
+     - N = 4
+     - 122 µs
+     - step asserted, the replica steps from Ia to Ib, and the comparator is
+       sampled at the fourth clock edge
+   * - settle after each of the first five trials
+     - S = 32
+     - 977 µs
+     - the decision is applied two clocks in, the next bit is set, and the
+       replica returns to Ia
+   * - done
+     - 330 in all
+     - 10.07 ms
+     - done asserted, cal_en low, the replica path is switched off and the code
+       held
+
+A trial that finds the replica already past half its step clears its bit,
+because Io is then too large. A reset after done starts a fresh calibration, and
+the second search finds the same code at every corner (recal testbench in the
+CI run).
+
+.. image:: datasheet_calibration.png
+
+The code during calibration at tt, from the whole chain with the extracted core
+(``make datasheet-runs`` at commit f461d3a). The search visits 32, 48, 40, 36,
+34 and lands on 33, and done is asserted 10.05 ms after rst_n is released.
+
+Frequency response
+------------------
+
+.. image:: datasheet_response.png
+
+The calibrated response at the five corners, from the analog top with the code
+pins held at each corner's calibrated code and the drawn core extracted
+(``make datasheet-runs`` at commit f461d3a, the codes from the chain runs of the
+same target). The -3 dB corner of the small-signal response is 247.9 to 251.4
+Hz. The attenuation is 25 dB at 1 kHz and falls to 54 to 57 dB near 4 kHz. Above
+that a feedthrough zero of the core's I1 mirror brings it back to 48 to 50 dB at
+10 kHz, so a signal source with content far above the band needs its own
+band limit.
+
+NOISE_SECTION
+
+Distortion
+----------
+
+.. image:: datasheet_thd.png
+
+THD of a 50 Hz tone against the modulation index m (the tone's peak over Idc) at
+tt, from the large-signal model beside the schematic core fed by its DAC at the
+calibrated code (``make model-thd``). The model gives 0.13% at m = 0.1, 0.69% at
+m = 0.5 and 1.76% at m = 0.9, against 0.12%, 0.64% and 1.75% from the schematic.
+The second harmonic dominates. About three quarters of it is static, from drain
+voltages that ride on the log nodes (the DAC's sinks on x1 and x2, the shift
+units' sources and the input ground units' drains), and the rest is the
+signal-dependent time constant of the I1 mirror's gate and of the input node.
+The thd testbench of the CI run gives 0.65% at m = 0.5 with the extracted core.
+
+MISMATCH_SECTION
+
+Area
+----
+
+The filter core is drawn (layout/lpf2_core.py) and measures 927 by 198 µm
+(0.184 mm²). It passes the kit's KLayout DRC and Magic's rules and matches its
+schematic in LVS. The other analog blocks are not drawn yet. Their device area,
+gates and MIM summed from the schematics, is about 66,600 µm² for the replica,
+137,800 µm² for the DAC, 1,400 µm² for the bias mirror and under 100 µm² for the
+comparator, so the whole IP will need roughly 0.5 mm² once drawn. The
+calibration logic, placed and routed by the kit's OpenROAD flow, has 1,583 µm²
+of cells in a block of 74 by 74 µm (flow bench).
+
+.. image:: lpf2_core_layout.png
