@@ -14,7 +14,8 @@ Every figure on this page names the run that made it and says whether it comes
 from the extracted layout of the filter core, from the schematic or from the
 behavioural model. "Extracted" means the whole circuit with the drawn core as
 Magic extracts it and every other block as schematic with estimated junctions
-and wire loads.
+and wire loads. The plots are written by scripts/datasheet_plots.py
+(``make datasheet-plots``) from the runs named beside each.
 
 Block diagram
 -------------
@@ -94,10 +95,11 @@ Operating conditions
      - 70 °C
      - calibration runs at the operating temperature
    * - reference iref
-     - IREF_MIN
+     - 18 nA
      - 20 nA
-     - IREF_MAX
-     - IREF_NOTE
+     - 29 nA
+     - range from the model (fc against iref below); the whole chain has been
+       run at 20 nA only
    * - clock
      -
      - 32.768 kHz
@@ -113,7 +115,158 @@ Operating conditions
 Characteristics
 ---------------
 
-CHARACTERISTICS
+The table gives each figure's lowest, typical (tt) and highest value over the
+five corners (tt, slow_cold, fast_hot, cold_lowcap and hot_highcap, which span
+1.62 to 1.98 V, 0 to 70 °C and the kit's slow, fast and typical process with
+its high and low resistor and capacitor corners), or over the mismatch run
+where the row says so. The runs are named below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 10 10 10 32
+
+   * - parameter
+     - limit
+     - min
+     - typ
+     - max
+     - source
+   * - corner frequency after calibration
+     - 237.5 to 262.5 Hz
+     - 247.8 Hz
+     - 250.5 Hz
+     - 251.1 Hz
+     - extracted, chain (A)
+   * - corner frequency, ten mismatch samples at tt
+     - 237.5 to 262.5 Hz
+     - 242.5 Hz
+     -
+     - 252.8 Hz
+     - extracted, chain (B)
+   * - corner frequency, 100 mismatch samples at tt
+     - 237.5 to 262.5 Hz
+     - 240.2 Hz
+     - σ 1.69%
+     - 261.9 Hz
+     - extracted, chain (C)
+   * - corner frequency, 10,000 mismatch draws at tt
+     - 237.5 to 262.5 Hz
+     - 238.4 Hz (0.1%)
+     - σ 1.51%
+     - 260.8 Hz (99.9%)
+     - model (D); 6 draws in 10,000 fall outside the limits
+   * - corner frequency after a second calibration
+     - 237.5 to 262.5 Hz
+     - 247.8 Hz
+     - 250.5 Hz
+     - 251.1 Hz
+     - extracted, recal (B); the same code as the first search at every corner
+   * - Q
+     - 0.636 to 0.778
+     - 0.708
+     - 0.718
+     - 0.723
+     - extracted, chain (A)
+   * - passband current gain
+     - -1 to +1 dB
+     - -0.29 dB
+     - -0.21 dB
+     - -0.19 dB
+     - extracted, chain (A)
+   * - attenuation at 1 kHz
+     -
+     - 25.1 dB
+     - 25.3 dB
+     - 25.5 dB
+     - extracted, response (A)
+   * - attenuation at 10 kHz
+     -
+     - 48.2 dB
+     - 49.2 dB
+     - 49.9 dB
+     - extracted, response (A)
+   * - calibration time from reset release
+     - 12 ms
+     -
+     - 10.05 ms
+     -
+     - extracted, chain (A), the same at every corner
+   * - THD, 50 Hz, m = 0.5
+     - 1%
+     -
+     - 0.65%
+     -
+     - extracted, thd (B), tt only; the model gives 0.69% (E)
+   * - dynamic range, 0.5 to 250 Hz, m = 0.5
+     - 48 dB
+     -
+     - 54.9 dB
+     -
+     - extracted, noise (F), tt only, an estimate from .noise; the model gives
+       55.0 dB (D)
+   * - supply current after calibration, 1.8 V, 27 °C
+     - 1 µA
+     -
+     - 0.236 µA
+     -
+     - extracted, idle (B), clock stopped, logic leakage from a kit-cell copy
+   * - overshoot of the step response
+     - 10%
+     - 4.49%
+     -
+     - 4.87%
+     - extracted, step (B)
+   * - replica start-up after the supply ramp
+     - 2.19 ms
+     - 1.77 ms
+     -
+     - 1.99 ms
+     - schematic blocks, startup (B)
+   * - DAC span below and above the nominal code
+     - 35% each
+     - 37.1% and 46.4%
+     -
+     -
+     - schematic, dac (B)
+   * - leakage into the capacitor nodes at 70 °C
+     - 8 pA
+     - 0.8 pA
+     -
+     - 1.7 pA
+     - extracted, core_leakage (B)
+   * - model against the whole chain, calibrated fc
+     - 3%
+     - 0.14%
+     - 0.20%
+     - 1.19%
+     - model bench (G)
+   * - logic: worst setup and hold slack, routing violations
+     - 0 ns, 0 ns, 0
+     - 4.30 ns, 0.15 ns, 0
+     -
+     -
+     - flow (G), slow and fast Liberty with a 5% derate
+
+Runs:
+
+* (A) ``make datasheet-runs`` at commit f461d3a: the chain and the response
+  testbenches at the five corners, with the drawn core extracted.
+* (B) The CI run of commit 0f2d88a. The circuits and these testbenches have not
+  changed since, except comments.
+* (C) ``make mismatch`` at commit 50238aa, recorded in the Mismatch split
+  document. Since then only the core's trim diodes have grown (300 to 400 µm²).
+* (D) ``make model-records`` at commit 3612d84, recorded in the Behavioural
+  model document.
+* (E) ``make model-thd`` at commit 3612d84, the large-signal model beside the
+  schematic core.
+* (F) The noise testbench at tt at commit 3612d84, as ``make model-records``
+  runs it.
+* (G) ``signoff sim`` of the model and flow benches at commit 125f5a2 and
+  ff26fa9, with the same figures as the circuits here.
+
+Where the table says extracted, the whole circuit runs with the drawn core as
+Magic extracts it and every other block as schematic, with junction areas and
+estimated wire loads.
 
 Calibration
 -----------
@@ -173,7 +326,20 @@ that a feedthrough zero of the core's I1 mirror brings it back to 48 to 50 dB at
 10 kHz, so a signal source with content far above the band needs its own
 band limit.
 
-NOISE_SECTION
+Noise
+-----
+
+.. image:: datasheet_noise.png
+
+The output noise density at tt from .noise on the core fed by its DAC at the
+calibrated code, and the model's density, the input-referred density shaped by
+the model's \|H\| (run D). The two part above about 500 Hz, where the model
+leaves out the zero of the core's I1 mirror. Over 0.5 to 250 Hz the output
+noise is 6.18 pA rms,
+so a 50 Hz tone at m = 0.5 (3.47 nA rms) sees 55.0 dB of dynamic range. ngspice
+has no periodic noise analysis, so these figures are estimates at the quiescent
+point. A log-domain filter compands, and with a large tone present its noise
+can be higher than at rest.
 
 Distortion
 ----------
@@ -190,7 +356,27 @@ units' sources and the input ground units' drains), and the rest is the
 signal-dependent time constant of the I1 mirror's gate and of the input node.
 The thd testbench of the CI run gives 0.65% at m = 0.5 with the extracted core.
 
-MISMATCH_SECTION
+Mismatch
+--------
+
+.. image:: datasheet_mismatch.png
+
+Calibrated fc at tt over mismatch: 100 fixed-seed samples of the whole chain
+with the extracted core (run C) beside 10,000 draws of the model (run D), whose
+parameters are spread by the σ of each block's own 100-sample run. Both are
+centred near 249.8 Hz. The model's σ of 1.51% lies inside the 95% interval of
+the chain's 1.69% (1.48 to 1.96% for 100 samples). The model puts 6 draws in
+10,000 outside 237.5 to 262.5 Hz, so mismatch alone costs a yield of a few
+parts in ten thousand at tt. The Mismatch split and Behavioural model
+documents give the lines that make up this spread.
+
+fc against iref
+---------------
+
+From the model at tt, cold_lowcap and hot_highcap (run D), the calibration holds
+fc within its limits for iref from 18 to 29 nA. Below 18 nA the DAC runs out of
+range at hot_highcap (code 63), and above 29 nA at cold_lowcap (code 0). The
+range is lopsided because hot_highcap already needs code 53 at 20 nA.
 
 Area
 ----

@@ -70,7 +70,7 @@ corners.
 
 .. begin model parameters
 
-Parameters run at 20 nA, on commit f461d3a plus uncommitted changes (circuits/lpf2_core.spice, benches/model_noise.sp, benches/model_records.toml, benches/model_thd.sp, benches/model_thd.toml, benches/model_thd_op.sp, benches/model_thd_sinks.sp, scripts/model_records.py).
+Parameters run at 20 nA, on commit 3612d84.
 
 =======================================  =======  ===========  ===========
 figure                                   tt       cold_lowcap  hot_highcap
@@ -123,7 +123,7 @@ search's quantisation, as the split's lines do.
 
 .. begin model mismatch
 
-Model parameters from the parameters run at tt and 20 nA, on commit f461d3a plus uncommitted changes (circuits/lpf2_core.spice, benches/model_noise.sp, benches/model_records.toml, benches/model_thd.sp, benches/model_thd.toml, benches/model_thd_op.sp, benches/model_thd_sinks.sp, scripts/model_records.py).
+Model parameters from the parameters run at tt and 20 nA, on commit 3612d84.
 
 ====================================  =====================  ========================
 figure                                model, mismatch draws  transistors, whole chain
@@ -227,7 +227,7 @@ fast_hot calibrate to codes between those two and were not run.
 
 .. begin model iref
 
-Model parameters from the parameters run on commit f461d3a plus uncommitted changes (circuits/lpf2_core.spice, benches/model_noise.sp, benches/model_records.toml, benches/model_thd.sp, benches/model_thd.toml, benches/model_thd_op.sp, benches/model_thd_sinks.sp, scripts/model_records.py).
+Model parameters from the parameters run on commit 3612d84.
 
 =========  =================  ==========================  ==========================  ======================
 iref (nA)  tt: code, fc (Hz)  cold_lowcap: code, fc (Hz)  hot_highcap: code, fc (Hz)  every corner in limits
@@ -283,17 +283,16 @@ Sparse.
 
 .. begin model noise
 
-Runs on commit f461d3a plus uncommitted changes (circuits/lpf2_core.spice, benches/model_noise.sp, benches/model_records.toml, benches/model_thd.sp, benches/model_thd.toml, benches/model_thd_op.sp, benches/model_thd_sinks.sp, scripts/model_records.py).
+Runs on commit 3612d84.
 
 ====================================  =====  ===========================  ============================
 figure                                model  transistors, core testbench  transistors, noise testbench
 ====================================  =====  ===========================  ============================
 code                                  33     33                           32
 signal at 50 Hz, m = 0.5 (nA rms)     3.471  3.476                        3.450
-output noise, 0.5 to 250 Hz (pA rms)  6.18   6.18                         not printed
-dynamic range, 0.5 to 250 Hz (dB)     55.0   55.0                         not printed
-output noise, 0.5 to 223 Hz (pA rms)  5.85   5.85                         5.87
-dynamic range, 0.5 to 223 Hz (dB)     55.5   55.5                         55.4
+output noise, 0.5 to 250 Hz (pA rms)  6.18   6.18                         6.20
+dynamic range, 0.5 to 250 Hz (dB)     55.0   55.0                         54.9
+output noise, 0.5 to 223 Hz (pA rms)  5.85   5.85                         not printed
 ====================================  =====  ===========================  ============================
 
 Idc is 10.07 nA at the core testbench's operating point, and the noise testbench's corner is 247.7 Hz. ngspice's own total of the core testbench's output noise, from a sweep that ends at 223 Hz, is 5.85 pA rms.
@@ -309,6 +308,60 @@ the code its .ac search finds, one below the calibrated code at tt) gives
 first version stopped at 223 Hz, the last point of its decade sweep below
 250 Hz, and printed 55.4 dB. It now adds a linear sweep from there to 250 Hz
 (see the failure notes).
+
+Distortion against modulation index
+-----------------------------------
+
+The linear model has no distortion, so model/large_signal.py writes the core's
+state equations in the time domain, with the same fitted parameters, and adds
+what the devices do beyond first order. Three mechanisms were found in short
+transistor runs of the core fed by its DAC at the calibrated code, at tt:
+
+* Drain voltages that ride on the log nodes. The DAC's sinks on x1 and x2 lose
+  current as those nodes fall, the shift units xm21 and xm22 have their sources
+  on them, and the input ground units have their drains on the input node while
+  their partners are cascoded. A DC sweep of the input gives 0.48% of second
+  harmonic at m = 0.5 from this alone, about three quarters of the 50 Hz figure.
+* The signal-dependent time constants of the I1 mirror's gate node (about 5 pF)
+  and of the input node (about 3.7 pF), each C·n·UT/I(t). Adding 20 pF to either
+  node raised THD at m = 0.5 from 0.64% to 1.09% and 1.33%, while 10 pF on b1
+  and b2 changed nothing.
+* Unequal slope factors of the shift and ground units, which is small.
+
+The model takes n·UT, gds/Id and the node capacitances from an operating point
+of the core at the code (benches/model_thd_op.sp) and the sinks' curves from a
+sweep of their node voltage (benches/model_thd_sinks.sp). No parameter is fitted
+to a THD figure. At small m it reproduces the linear model's \|H\| within
+2·10⁻⁶. The record runs on the schematic, because the model reads device
+figures by their schematic names, which extraction renumbers.
+
+``make model-thd`` at commit 3612d84, with an uncommitted change that only moved
+the model files' JSON reading into one function, gives (THD of a 50 Hz tone at tt, code 33,
+the last three of eight cycles; the schematic column is the core fed by its DAC
+in an 80 ms transient):
+
+===  ==============  ==================
+m    THD, model (%)  THD, schematic (%)
+===  ==============  ==================
+0.1  0.129           0.118
+0.2  0.260
+0.3  0.394
+0.4  0.534
+0.5  0.686           0.638
+0.6  0.857
+0.7  1.060
+0.8  1.323
+0.9  1.755           1.749
+===  ==============  ==================
+
+The second harmonic dominates and grows about as m up to 0.5, and above that
+the third rises steeply. The model is 8% high at m = 0.5, and about 10 to 15%
+high in the part that grows with frequency (1.13% against 0.99% at 100 Hz),
+because the zero close above the mirror's pole is not modelled. With the drawn
+core extracted, the same transistor runs give 0.120, 0.650 and 1.805% at m =
+0.1, 0.5 and 0.9 (runs of the same deck made outside the target), and the thd
+testbench of CI gives 0.65% at m = 0.5. The table is typed in from the
+target's output, which also leaves thd_vs_m.csv in its run folder.
 
 Files for the datasheet
 -----------------------

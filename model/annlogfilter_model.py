@@ -92,16 +92,21 @@ def check_parameters(parameters):
     return clean
 
 
-def load_parameters(path):
+def read_json(path, error=None):
+    """A JSON file's contents; a missing or garbled file raises error (ModelError by default)."""
+    error = error or ModelError
     try:
         text = Path(path).read_text()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error}") from None
+    except OSError as reason:
+        raise error(f"cannot read {path}: {reason}") from None
     try:
-        parameters = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise ModelError(f"{path} is not JSON: {error}") from None
-    return check_parameters(parameters)
+        return json.loads(text)
+    except json.JSONDecodeError as reason:
+        raise error(f"{path} is not JSON: {reason}") from None
+
+
+def load_parameters(path):
+    return check_parameters(read_json(path))
 
 
 # DAC: every output is an offset plus a slope per LSB

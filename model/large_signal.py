@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Large-signal model of the filter core at its calibrated code: distortion against the modulation index."""
 
-import json
 import math
 import sys
 from pathlib import Path
@@ -73,15 +72,7 @@ def check_devices(devices):
 
 
 def load_devices(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LargeSignalError(f"cannot read {path}: {error}") from None
-    try:
-        devices = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise LargeSignalError(f"{path} is not JSON: {error}") from None
-    return check_devices(devices)
+    return check_devices(model.read_json(path, LargeSignalError))
 
 
 def without(devices, *mechanisms):

@@ -155,7 +155,7 @@ def plot_thd(thd_csv, path):
     plt, fig, axes = figure()
     axes.plot(columns["m"], columns["thd_model_pct"], marker="o", label="model")
     measured = ~np.isnan(columns["thd_transistor_pct"])
-    axes.plot(columns["m"][measured], columns["thd_transistor_pct"][measured], "s", label="transistors")
+    axes.plot(columns["m"][measured], columns["thd_transistor_pct"][measured], "s", label="schematic core")
     axes.set_xlabel("modulation index m")
     axes.set_ylabel("THD at 50 Hz (%)")
     axes.set_title("Distortion against modulation index, tt", fontsize=10)

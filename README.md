@@ -109,6 +109,34 @@ recal benches and the idle bench's 12 minutes.
 
 ![drawn core](doc/lpf2_core_layout.png)
 
+## Model and logic flow
+
+The behavioural model (model/annlogfilter_model.py) follows the calibration as
+equations: the DAC's outputs against code, the replica's half-step time, the
+comparator's delay, the six-trial search and the core's state-space response.
+Its parameters come from short block runs at each corner, and the model bench
+runs them and the whole chain at the same corner, so the row model_fc holds the
+model within 3% of the transistors. doc/model.rst explains it and keeps its long
+records, and model/large_signal.py adds the core's distortion.
+
+The flow bench (benches/flow_bench.py) takes rtl/calibration.sv through the
+kit's stock OpenROAD flow with the configuration in logic/flow/, and times the
+routed block at the slow and fast Liberty corners, one session each, with a 5%
+derate. The routed netlist is ORFS's own synthesis of the RTL, with its clock
+tree and port buffers, so it does not match the Yosys netlist of logic/synth.tcl
+cell for cell, and the SPICE view of the logic still comes from
+scripts/verilog_to_spice.py.
+
+Four planted faults are [[fault]] entries of the configurations, each a patch
+in tests/faults/ that CI applies to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| io2_as_io1 | the DAC gives Io2 and its sink the units of Io1, so Q is near 1 | stability (step overshoot) |
+| replica_unit_short | one MIM unit left out of the replica, which moves the model's fc as well | function_typical (chain at tt) |
+| c2_unit_open | one C2 top plate left off x2 in the layout | LVS of the drawn core |
+| cmp_sense_inverted | the comparator's sense inverted in the search | logic_failures (logic testbench) |
+
 ## Using it
 
 Two commands set up and run everything from a clone:
@@ -127,13 +155,17 @@ runs stay outside CI, and their tables are written into doc/ by scripts:
 | make mismatch-split | 100 samples of each block alone at tt, and 1% sensitivities | doc/mismatch.rst |
 | make crossings | each block's shortest testbench at the five corners and eight sf and fs crossings | doc/crossings.rst |
 | make layout-png | the picture of the drawn core | doc/lpf2_core_layout.png |
+| make model-records | the model's 10,000 mismatch draws, calibrated fc against iref, and output noise | doc/model.rst |
+| make model-thd | THD against modulation index, large-signal model beside the schematic core | doc/model.rst, doc/datasheet.rst |
+| make datasheet-runs, make datasheet-plots | the chain and the calibrated response at the five corners, then the datasheet's plots from every record | doc/datasheet.rst and its PNG plots |
 
 The project needs these tools on the path: `signoff` (the project's sign-off;
 only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that
 every failure is on the pending list), ngspice with d_cosim and Icarus's ivlng,
-Yosys with read_slang, Icarus Verilog, and the sky130A kit under $PDK_ROOT.
-Python 3 needs numpy, scipy, pytest and klayout (requirements.txt); the layout
-scripts run under $PYTHON_EXE where it is set.
+Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts
+under $FLOW_HOME (platform sky130hd), KLayout, and the sky130A kit under
+$PDK_ROOT. Python 3 needs numpy, scipy, pytest, klayout and matplotlib
+(requirements.txt); the layout scripts run under $PYTHON_EXE where it is set.
 
 Open items, with their reasons, are in signoff/pending, which CI prints. The
 notes on design failures met so far, the table of the plan's reviews with the
