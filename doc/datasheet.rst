@@ -36,7 +36,8 @@ replica (lpf1_replica) is a first-order copy of the lossy integrator. During
 calibration its input steps from 2·Ior to 8·Ior, and the comparator reports
 whether its output has passed 5·Ior, half of the step, four clocks later. Ior,
 Io1 and Io2 all come from one 6-bit DAC, so the code that puts the replica's
-half-step time on four clock periods also puts the core's corner on 250 Hz.
+half-step time, plus the comparator's delay, on four clock periods also puts
+the core's corner on 250 Hz.
 
 Pins
 ----
