@@ -203,7 +203,7 @@ where the row says so. The runs are named below the table.
      -
      - 54.9 dB
      -
-     - extracted, noise (F), tt only, an estimate from .noise; the model gives
+     - extracted, noise (B), tt only, an estimate from .noise; the model gives
        55.0 dB (D)
    * - supply current after calibration, 1.8 V, 27 °C
      - 1 µA
@@ -240,30 +240,25 @@ where the row says so. The runs are named below the table.
      - 0.14%
      - 0.20%
      - 1.19%
-     - model bench (G)
+     - model bench (B)
    * - logic: worst setup and hold slack, routing violations
      - 0 ns, 0 ns, 0
      - 4.30 ns, 0.15 ns, 0
      -
      -
-     - flow (G), slow and fast Liberty with a 5% derate
+     - flow (B), slow and fast Liberty with a 5% derate
 
 Runs:
 
 * (A) ``make datasheet-runs`` at commit f461d3a: the chain and the response
   testbenches at the five corners, with the drawn core extracted.
-* (B) The CI run of commit 0f2d88a. The circuits and these testbenches have not
-  changed since, except comments.
+* (B) The CI run of commit ec80c50, on a clean clone.
 * (C) ``make mismatch`` at commit 50238aa, recorded in the Mismatch split
   document. Since then only the core's trim diodes have grown (300 to 400 µm²).
 * (D) ``make model-records`` at commit 3612d84, recorded in the Behavioural
   model document.
 * (E) ``make model-thd`` at commit 3612d84, the large-signal model beside the
   schematic core.
-* (F) The noise testbench at tt at commit 3612d84, as ``make model-records``
-  runs it.
-* (G) ``signoff sim`` of the model and flow benches at commit 125f5a2 and
-  ff26fa9, with the same figures as the circuits here.
 
 Where the table says extracted, the whole circuit runs with the drawn core as
 Magic extracts it and every other block as schematic, with junction areas and
@@ -322,10 +317,10 @@ The calibrated response at the five corners, from the analog top with the code
 pins held at each corner's calibrated code and the drawn core extracted
 (``make datasheet-runs`` at commit f461d3a, the codes from the chain runs of the
 same target). The -3 dB corner of the small-signal response is 247.9 to 251.4
-Hz. The attenuation is 25 dB at 1 kHz and falls to 54 to 57 dB near 4 kHz. Above
-that a feedthrough zero of the core's I1 mirror brings it back to 48 to 50 dB at
-10 kHz, so a signal source with content far above the band needs its own
-band limit.
+Hz. The attenuation is 25 dB at 1 kHz and reaches 54 to 57 dB near 4 kHz,
+where the core's response has a pair of zeros. Above them it comes back to 48
+to 50 dB at 10 kHz, so a signal source with content far above the band needs
+its own band limit.
 
 Noise
 -----
@@ -335,7 +330,7 @@ Noise
 The output noise density at tt from .noise on the core fed by its DAC at the
 calibrated code, and the model's density, the input-referred density shaped by
 the model's \|H\| (run D). The two part above about 500 Hz, where the model
-leaves out the zero of the core's I1 mirror. Over 0.5 to 250 Hz the output
+leaves out the zeros of the core's response. Over 0.5 to 250 Hz the output
 noise is 6.18 pA rms,
 so a 50 Hz tone at m = 0.5 (3.47 nA rms) sees 55.0 dB of dynamic range. ngspice
 has no periodic noise analysis, so these figures are estimates at the quiescent

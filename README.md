@@ -54,17 +54,17 @@ A reset after done starts a fresh calibration.
 
 ## Results
 
-Two runs of commit 0f2d88a, whose circuits and benches are those of this
-revision, stand behind the table. The extracted column is the CI run of
-`.ci/run` on a clean clone, in which the chain and
-every bench that includes the core simulate the drawn core as Magic extracts it
-(signoff/annlogfilter.toml gives lpf2_core its layout), with every other block as
-schematic. The schematic column is `signoff sim signoff/annlogfilter.toml` with
-every bench and `--schematic`, on the same commit. The five corners are tt,
-slow_cold, fast_hot, cold_lowcap and hot_highcap, and the mismatch run is ten
-fixed-seed samples at tt. The search's target was set on the extracted core, so
-the schematic lands about 2% higher: extraction adds about 2 pF of wiring and
-well overlap to each capacitor node that the schematic core no longer carries.
+The extracted column is the CI run of `.ci/run` on a clean clone of commit
+ec80c50, in which the chain and every bench that includes the core simulate the
+drawn core as Magic extracts it (signoff/annlogfilter.toml gives lpf2_core its
+layout), with every other block as schematic. The schematic column is
+`signoff sim signoff/annlogfilter.toml` with every bench and `--schematic` on
+commit 0f2d88a, whose circuits differ from this revision only in comments; it
+was not run again. The five corners are tt, slow_cold, fast_hot, cold_lowcap and
+hot_highcap, and the mismatch run is ten fixed-seed samples at tt. The search's
+target was set on the extracted core, so the schematic lands about 2% higher:
+extraction adds about 2 pF of wiring and well overlap to each capacitor node
+that the schematic core no longer carries.
 
 | row | limit | extracted core | schematic | bench, corners |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ well overlap to each capacitor node that the schematic core no longer carries.
 | passband gain | -1 to +1 dB | -0.29 to -0.19 dB (ten samples -0.39 to +0.03 dB) | -0.29 to -0.18 dB | chain, five corners |
 | calibration time | 12 ms | 10.05 ms | 10.05 ms | chain, five corners |
 | THD, 50 Hz, m = 0.5 | 1% | 0.65% | 0.64% | thd, tt |
-| dynamic range | 48 dB | 55.4 dB (noise from .noise, 0.5 to 250 Hz) | 55.3 dB | noise, tt |
+| dynamic range | 48 dB | 54.9 dB (noise from .noise, 0.5 to 250 Hz) | 55.3 dB, from a sweep that stopped at 223 Hz (see the failure notes) | noise, tt |
 | supply current after calibration | 1 uA | 0.236 uA (logic leakage from a kit-cell copy held in reset) | 0.236 uA | idle, tt |
 | step overshoot | 10% | 4.5 to 4.9% | 4.5 to 4.9% | step, five corners |
 | DAC span below and above code 28 | 35% each | 37.1% and 46.4% at least | the same (no core in the bench) | dac, five corners |
@@ -104,8 +104,10 @@ ngspice. In the idle bench a kit-cell copy of the same netlist, held in reset,
 sits on the supply and stands in for the logic's leakage after calibration.
 
 One chain run at tt with the extracted core takes about 186 s of CPU. The CI run
-above took 19.7 minutes on 8 cores (100 minutes of CPU), led by the chain and
-recal benches and the idle bench's 12 minutes.
+above took 31.6 minutes on 8 cores (141 minutes of CPU). The idle bench alone
+took 21 minutes there, with every core busy, and it started four minutes in, so
+it now comes first in the configuration. The model bench adds a chain run at
+each corner, and the faults take 4.5 minutes after the rows.
 
 ![drawn core](doc/lpf2_core_layout.png)
 
