@@ -104,10 +104,13 @@ ngspice. In the idle bench a kit-cell copy of the same netlist, held in reset,
 sits on the supply and stands in for the logic's leakage after calibration.
 
 One chain run at tt with the extracted core takes about 186 s of CPU. The CI run
-above took 31.6 minutes on 8 cores (141 minutes of CPU). The idle bench alone
-took 21 minutes there, with every core busy, and it started four minutes in, so
-it now comes first in the configuration. The model bench adds a chain run at
-each corner, and the faults take 4.5 minutes after the rows.
+above took 31.6 minutes on 8 cores (141 minutes of CPU), over the 30 minutes
+we aim at. signoff starts the fifteen chain runs first, and the idle bench, the
+longest single run (12 minutes alone, 21 minutes with every core busy), starts
+about four minutes in and ends the rows. Listing it first in the configuration
+did not change that order (a second CI run, on cc24304, took 31.1 minutes), so
+the configuration keeps its earlier order. The model bench adds a chain run at
+each corner, and the faults take 3.5 to 4.5 minutes after the rows.
 
 ![drawn core](doc/lpf2_core_layout.png)
 
