@@ -279,3 +279,17 @@ integrates the same spectrum to 250 Hz.
 
 Fix: the testbench adds a linear sweep from the decade sweep's last point to
 250 Hz, and the two totals add in power. It now gives 54.9 dB at tt.
+
+Large-signal model with its node lags to first order
+----------------------------------------------------
+
+The first large-signal model of the core took the lags of the I1 mirror's gate
+and of the input node to first order in their time constants. It matched the
+transistors at m = 0.1 and 0.5 but broke down at m = 0.9: near the trough of the
+tone, the node's charging current exceeded the diode current that the first-
+order term assumes small, and the model's THD ran away from the transistors'
+1.75%.
+
+Fix: each lag is an exact state of its own (C·n·UT dI/dt = I·(Iin - I)), with a
+twin held at its rest time constant so that only the change from rest is added
+to the fitted linear model. The model now gives 1.76% at m = 0.9.
