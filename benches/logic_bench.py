@@ -9,10 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "logic" / "calibration.v"
 TESTBENCH = ROOT / "tb" / "calibration_tb.sv"
-FIGURES = ("cases", "failures", "reset_unknowns", "done_edge")
+FIGURES = ("cases", "ab_cases", "failures", "reset_unknowns", "done_edge")
 
 # W + 6 N + 5 S + 2 clocks with the defaults W = 144, N = 4 and S = 32
 DONE_EDGE = 330
+# searches with ab raised before done, in the testbench
+AB_CASES = 4
 
 
 class BenchError(RuntimeError):
@@ -79,12 +81,15 @@ def main():
         return 1
 
     for label, figures in runs.items():
-        print(f"# {label}: {figures['passed']} cases passed, {figures['failed']} failed, done at edge {figures['done_edge']}")
-    # A done edge that differs from the formula counts as a failure of its run.
+        print(f"# {label}: {figures['passed']} cases passed, {figures['failed']} failed, done at edge {figures['done_edge']}, "
+              f"{figures['ab_cases']} class-AB cases")
+    # A done edge that differs from the formula, or a class-AB case left out,
+    # counts as a failure of its run.
     failures = sum(figures["failures"] + figures["failed"] + int(figures["done_edge"] != DONE_EDGE)
-                   for figures in runs.values())
+                   + int(figures["ab_cases"] != AB_CASES) for figures in runs.values())
     print(f"failures = {failures}")
     print(f"cases = {min(figures['cases'] for figures in runs.values())}")
+    print(f"ab_cases = {min(figures['ab_cases'] for figures in runs.values())}")
     print(f"reset_unknowns = {sum(figures['reset_unknowns'] for figures in runs.values())}")
     return 0
 

@@ -5,6 +5,9 @@
 .param t_release = 100.25u
 .param t_clock_stop = 10.4m
 .param target = 45
+.param t_ab_on = 2m
+.param t_ab_off = 6m
+.param t_ab_after = 10.45m
 .param tau_fast = {3.5 * tclk / ln(2)}
 .param tau_slow = {4.5 * tclk / ln(2)}
 
@@ -19,6 +22,11 @@ rclock clk_gated clk 1k
 vreset rst_source 0 pwl(0 0 {t_release} 0 {t_release + 1u} {vdd})
 rreset rst_source rst_n 10k
 
+* class-AB request, raised during the search and again once the clock has stopped
+vab ab_source 0 pwl(0 0 {t_ab_on} 0 {t_ab_on + 1u} {vdd} {t_ab_off} {vdd} {t_ab_off + 1u} 0
++ {t_ab_after} 0 {t_ab_after + 1u} {vdd})
+rab ab_source ab 10k
+
 * replica and comparator model
 * A code above the target gets the fast time constant, whose half-step
 * crossing falls half a clock before the Nth edge. Any other code gets the
@@ -32,7 +40,7 @@ cslow replica_slow 0 1n
 bcompare cmp_source 0 v = v(half) * (1 + tanh(((v(code_value) > {target + 0.5} ? v(replica_fast) : v(replica_slow)) - v(half)) / 5m))
 rcompare cmp_source cmp 10k
 
-xlogic vdd 0 clk rst_n cmp code5 code4 code3 code2 code1 code0 step cal_en done calibration
+xlogic vdd 0 clk rst_n cmp ab code5 code4 code3 code2 code1 code0 step cal_en done ab_en calibration
 
 * next-stage loads (estimates)
 cload5 code5 0 10f
@@ -44,10 +52,11 @@ cload0 code0 0 10f
 cload_step step 0 20f
 cload_cal_en cal_en 0 30f
 cload_done done 0 50f
+cload_ab_en ab_en 0 30f
 
 .control
 set num_threads=1
-save clk rst_n cmp step cal_en done half code_value i(vsupply)
+save clk rst_n cmp ab step cal_en done ab_en half code_value i(vsupply)
 tran 0.5u 11m
 
 let release_time = -1
@@ -65,6 +74,23 @@ end
 if done_time > 0 and cal_en_time > 0
   let cal_en_lag_ns = (cal_en_time - done_time) * 1e9
   echo "cal_en_lag_ns = $&cal_en_lag_ns"
+end
+
+* ab_en held low through the search, then following ab without a clock
+let ab_en_search = -1
+let ab_time = -1
+let ab_en_time = -1
+if done_time > 0
+  meas tran ab_en_search max v(ab_en) from = 0 to = $&done_time
+end
+meas tran ab_time when v(ab) = v(half) rise = 2
+meas tran ab_en_time when v(ab_en) = v(half) rise = 1
+if ab_en_search >= 0
+  echo "ab_en_search_max_v = $&ab_en_search"
+end
+if ab_time > 0 and ab_en_time > ab_time
+  let ab_en_lag_ns = (ab_en_time - ab_time) * 1e9
+  echo "ab_en_lag_ns = $&ab_en_lag_ns"
 end
 
 * code and idle current after the clock has stopped at 10.4 ms

@@ -19,17 +19,20 @@ yosys rename calibration calibration_core
 # then sample at different moments, and the shift registers of the two
 # synchronisers lose their hold margin. A clock buffer at the input gives every
 # flop a sharp edge, so the search is wrapped in a top level that adds one.
+# Its port order becomes the pin order of the SPICE view and of the d_cosim
+# bridges, so the co-simulation subcircuit must follow any change to it.
 set wrapper $output_dir/calibration_clock_root.v
 set handle [open $wrapper w]
 puts $handle {module calibration (
-    input  clk, rst_n, cmp,
+    input  clk, rst_n, cmp, ab,
     output [5:0] code,
-    output step, cal_en, done
+    output step, cal_en, done, ab_en
 );
     wire clock_buffered;
     sky130_fd_sc_hd__clkbuf_4 clock_root (.A(clk), .X(clock_buffered));
-    calibration_core core (.clk(clock_buffered), .rst_n(rst_n), .cmp(cmp),
-                           .code(code), .step(step), .cal_en(cal_en), .done(done));
+    calibration_core core (.clk(clock_buffered), .rst_n(rst_n), .cmp(cmp), .ab(ab),
+                           .code(code), .step(step), .cal_en(cal_en), .done(done),
+                           .ab_en(ab_en));
 endmodule}
 close $handle
 read_verilog $wrapper

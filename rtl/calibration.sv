@@ -1,9 +1,10 @@
-// Successive-approximation search for the filter's bias code. Starting from
-// code 100000, each trial lets the replica settle at Ia, steps it to Ib for N
-// clocks and reads the comparator at the Nth edge. If the replica has already
-// passed half its step, Io is too large and the trial bit is cleared. After
-// six trials done is asserted, the replica path is switched off and the code
-// is held until the next reset.
+// Successive-approximation search for the filter's bias code, from code
+// 100000. Each trial lets the replica settle at Ia, steps it to Ib for N clocks
+// and clears the trial bit if the comparator shows at the Nth edge that the
+// replica has already passed half its step. After six trials done is asserted,
+// the replica path is switched off and the code is held until the next reset.
+// The class-AB request ab passes to ab_en only while done is high, through a
+// gate rather than a flop, so it still acts once the clock has stopped.
 `timescale 1ns / 1ps
 
 module calibration #(
@@ -14,10 +15,12 @@ module calibration #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic       ab,
     output logic [5:0] code,
     output logic       step,
     output logic       cal_en,
-    output logic       done
+    output logic       done,
+    output logic       ab_en
 );
 
     localparam int LONGEST = (W > S) ? ((W > N) ? W : N) : ((S > N) ? S : N);
@@ -114,5 +117,10 @@ module calibration #(
     end
 
     assign cal_en = !done;
+
+    // class-AB enable
+    // done comes straight from its flop, which keeps this gate free of glitches
+    // while the search runs.
+    assign ab_en = ab & done;
 
 endmodule

@@ -16,7 +16,10 @@ CONVERTER = ROOT / "scripts" / "verilog_to_spice.py"
 # defaults of rtl/calibration.sv, which the gate netlist is built with
 W, S, N = 144, 32, 4
 DONE_EDGE = W + 6 * N + 5 * S + 2
-SUBCKT_LINE = ".subckt calibration vdd vss clk rst_n cmp code5 code4 code3 code2 code1 code0 step cal_en done"
+PINS = "vdd vss clk rst_n cmp ab code5 code4 code3 code2 code1 code0 step cal_en done ab_en"
+SUBCKT_LINE = f".subckt calibration {PINS}"
+# 64 targets, 5 interrupted searches and 4 searches with ab raised before done
+CASES_PASSED = 73
 
 
 def tool(name):
@@ -46,7 +49,7 @@ def read_summary(output):
     figures = dict(re.findall(r"^(\w+) = (\d+)$", output, re.MULTILINE))
     closing = re.findall(r"^(\d+) passed, (\d+) failed$", output, re.MULTILINE)
     assert closing, f"testbench printed no closing count:\n{output[-2000:]}"
-    for name in ("cases", "failures", "reset_unknowns", "done_edge"):
+    for name in ("cases", "ab_cases", "failures", "reset_unknowns", "done_edge"):
         assert name in figures, f"testbench printed no {name}"
     passed, failed = map(int, closing[-1])
     return {name: int(value) for name, value in figures.items()}, passed, failed
@@ -76,7 +79,8 @@ def test_rtl_testbench(w, s, n):
     assert failed == 0 and figures["failures"] == 0
     assert figures["reset_unknowns"] == 0
     assert figures["cases"] == 64
-    assert passed == 69
+    assert figures["ab_cases"] == 4
+    assert passed == CASES_PASSED
     assert figures["done_edge"] == w + 6 * n + 5 * s + 2
     if (w, s, n) == (W, S, N):
         assert figures["done_edge"] == 330
@@ -117,7 +121,8 @@ def test_gate_level_testbench(gate_netlist):
 
     assert failed == 0 and figures["failures"] == 0
     assert figures["reset_unknowns"] == 0
-    assert passed == 69
+    assert figures["ab_cases"] == 4
+    assert passed == CASES_PASSED
     assert figures["done_edge"] == DONE_EDGE == 330
 
 
@@ -148,6 +153,63 @@ def test_gate_netlist_converts(gate_netlist):
         fields = line.split()
         assert fields[0].startswith("X")
         assert len(fields) - 2 == len(kit[fields[-1]]), line
+
+
+def spice_statements(path):
+    """Statements of a SPICE file with continuation lines joined and comments dropped."""
+    statements = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            statements.append(line)
+    return statements
+
+
+def port_bits(module, direction):
+    bits = []
+    for port in module.port_order:
+        if module.directions[port] != direction:
+            continue
+        width = module.ranges[port]
+        if width is None:
+            bits.append(port)
+        else:
+            msb, lsb = width
+            step = -1 if msb >= lsb else 1
+            bits.extend(f"{port}{bit}" for bit in range(msb, lsb + step, step))
+    return bits
+
+
+def test_cosim_follows_the_gate_netlist(gate_netlist):
+    sys.path.insert(0, str(CONVERTER.parent))
+    from verilog_to_spice import Parser, tokenize
+    module, = Parser(tokenize(gate_netlist.read_text())).modules()
+    inputs, outputs = port_bits(module, "input"), port_bits(module, "output")
+    assert inputs == ["clk", "rst_n", "cmp", "ab"]
+    assert outputs[-2:] == ["done", "ab_en"]
+
+    statements = {line.split()[0]: line for line in spice_statements(ROOT / "logic" / "calibration_cosim.spice")}
+    assert statements[".subckt"] == f".subckt calibration_cosim {PINS}"
+
+    def vectors(name):
+        return [vector.split() for vector in re.findall(r"\[([^]]*)\]", statements[name])]
+
+    # d_cosim takes its inputs and its outputs in the order of the module's ports.
+    assert vectors("alogic") == [[f"{pin}_digital" for pin in inputs], [f"{pin}_digital" for pin in outputs]]
+    assert vectors("aadc") == [[f"{pin}_buffered" for pin in inputs], [f"{pin}_digital" for pin in inputs]]
+    assert vectors("adac") == [[f"{pin}_digital" for pin in outputs], [f"{pin}_bridge" for pin in outputs]]
+
+    buffers = {line.split()[1]: line.split()[-2] for name, line in statements.items() if name.startswith("x")}
+    assert all(buffers[pin] == f"{pin}_buffered" for pin in inputs)
+    assert all(buffers[f"{pin}_bridge"] == pin for pin in outputs)
+
+
+def test_kit_cell_deck_follows_the_pins():
+    instances = [line.split() for line in spice_statements(ROOT / "benches" / "logic_spice.sp")
+                 if line.split()[-1] == "calibration"]
+    assert len(instances) == 1
+    assert instances[0][1:-1] == PINS.replace("vss", "0").split()
 
 
 # converter on hand-written cases
@@ -209,6 +271,20 @@ def test_logic_bench_counts_a_wrong_done_edge(logic_bench, monkeypatch, capsys):
     assert "failures = 2" in capsys.readouterr().out.splitlines()
 
 
+def test_logic_bench_counts_a_missing_class_ab_case(logic_bench, monkeypatch, capsys):
+    if not logic_bench.NETLIST.is_file():
+        pytest.fail(f"{logic_bench.NETLIST} is missing; run make logic")
+    summary = logic_bench.read_summary
+
+    # the RTL run short of one case, and the gate run with one too many
+    counts = iter([3, 5])
+    monkeypatch.setattr(logic_bench, "read_summary", lambda text: dict(summary(text), ab_cases=next(counts)))
+    assert logic_bench.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "failures = 2" in lines
+    assert "ab_cases = 3" in lines
+
+
 def test_logic_bench_without_its_netlist_fails(logic_bench, monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(logic_bench, "NETLIST", tmp_path / "calibration.v")
     assert logic_bench.main() == 1
@@ -236,13 +312,13 @@ def test_logic_bench_without_the_kit_fails(logic_bench, monkeypatch, tmp_path, c
     assert "PDK_ROOT is not set" in captured.err
 
 
-TRANSCRIPT = "done_edge = 330\ncases = 64\nfailures = 0\nreset_unknowns = 0\n69 passed, 0 failed\n"
+TRANSCRIPT = "done_edge = 330\ncases = 64\nab_cases = 4\nfailures = 0\nreset_unknowns = 0\n73 passed, 0 failed\n"
 
 
 def test_logic_bench_reads_a_whole_transcript(logic_bench):
     figures = logic_bench.read_summary(TRANSCRIPT)
-    assert figures == {"done_edge": 330, "cases": 64, "failures": 0, "reset_unknowns": 0,
-                       "passed": 69, "failed": 0}
+    assert figures == {"done_edge": 330, "cases": 64, "ab_cases": 4, "failures": 0, "reset_unknowns": 0,
+                       "passed": 73, "failed": 0}
 
 
 @pytest.mark.parametrize("transcript", [
@@ -250,8 +326,9 @@ def test_logic_bench_reads_a_whole_transcript(logic_bench):
     TRANSCRIPT.replace("done_edge = 330\n", ""),
     TRANSCRIPT.replace("done_edge = 330", "done_edge = -1"),
     TRANSCRIPT.replace("failures = 0", "failures = x"),
-    TRANSCRIPT.replace("69 passed, 0 failed\n", ""),
-    TRANSCRIPT + "69 passed, 0 failed\n",
+    TRANSCRIPT.replace("ab_cases = 4\n", ""),
+    TRANSCRIPT.replace("73 passed, 0 failed\n", ""),
+    TRANSCRIPT + "73 passed, 0 failed\n",
     "FAIL at 0 ns: \x00\x7f garbled\n",
 ])
 def test_logic_bench_rejects_a_short_or_garbled_transcript(logic_bench, transcript):

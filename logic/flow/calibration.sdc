@@ -21,6 +21,10 @@ set_input_delay 0 -clock clk [get_ports {cmp rst_n}]
 set_max_delay 5 -ignore_clock_latency -from [get_ports {cmp rst_n}]
 set_false_path -hold -from [get_ports {cmp rst_n}]
 
+# The class-AB request changes at any time and reaches ab_en through a single
+# gate behind done, so it has no clock relation to time.
+set_false_path -from [get_ports ab]
+
 # outputs to the DAC and the replica
 # Their budgets count from the registers' mean clock arrival, so the flow
 # reads this file again once the tree is built.
