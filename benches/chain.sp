@@ -1,4 +1,4 @@
-* chain: whole annlogfilter from a supply ramp, calibration, clock stop, then four tones
+* chain: whole annlogfilter from a supply ramp, calibration, clock stop, four tones in class A, then in class AB
 .include chain_setup.spice
 .model calibration_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/calibration.vvp"]
 
@@ -12,10 +12,19 @@
 vclk clk_source 0 pulse(0 {vdd} 0.2m 20n 20n {tclk/2 - 20n} {tclk} {cycles})
 vrst rst_source 0 pwl 0 0 0.4m 0 0.40002m {vdd}
 
+* ab rises once the class-A window has ended, with the tones still running and the
+* clock stopped. The class-AB window starts 6 ms later, and the configuration gives
+* chain_post.py the same times. The model bench sets t_stop to the end of the
+* class-A window, because it reads class A only.
+.param t_ab=40.9m
+.param t_stop=67m
+.csparam t_stop={t_stop}
+vab ab_source 0 pwl 0 0 {t_ab} 0 {t_ab + 20n} {vdd}
+
 .control
 set num_threads=1
 save v(rst_n) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vmin) i(vmout)
-tran 5u 40.9m 0 5u
+tran 5u $&t_stop 0 5u
 meas tran t_release when v(rst_n)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 let cal_time_ms = (t_done - t_release)*1e3

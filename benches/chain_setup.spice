@@ -1,5 +1,5 @@
 * whole annlogfilter with its bench equipment, shared by the chain and recal benches
-* The including deck defines vdd, t_tone and the clk and rst_n drivers.
+* The including deck defines vdd, t_tone and the clk, rst_n and ab drivers.
 .include ../circuits/annlogfilter_analog.spice
 .include ../logic/calibration_cosim.spice
 
@@ -20,22 +20,27 @@ rclk clk_source clk 1k
 cclk clk 0 1p
 rrst rst_source rst_n 1k
 crst rst_n 0 1p
+rab ab_source ab 1k
+cab ab 0 1p
 
 * signal: four tones at odd multiples of 50 Hz, each an eighth of Idc, from a
 * bench source with 10 Gohm and 1 pF of output impedance
+* The meter sits before the source's capacitance. Behind it, trapezoidal integration
+* rang between that capacitance and the pin's own after the change of mode, and the
+* ringing of a few uA filled the input record.
 iin1 0 sig sin(0 1.25n 50 {t_tone})
 iin2 0 sig sin(0 1.25n 150 {t_tone})
 iin3 0 sig sin(0 1.25n 250 {t_tone})
 iin4 0 sig sin(0 1.25n 350 {t_tone})
 rsig sig 0 10g
-csig sig 0 1p
 vmin sig in 0
+csig in 0 1p
 
-* next stage, held at 0.8 V
+* next stage, held at 0.8 V, its meter before its capacitance as at the input
 vload load 0 0.8
 rload load outm 100k
-cload outm 0 1p
 vmout outm out 0
+cload out 0 1p
 
 * code pins loaded by a probe
 ccode5 code5 0 10f
@@ -46,5 +51,5 @@ ccode1 code1 0 10f
 ccode0 code0 0 10f
 cdone done 0 10f
 
-xanalog vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp annlogfilter_analog
-xlogic vdd 0 clk rst_n cmp code5 code4 code3 code2 code1 code0 step cal_en done calibration_cosim
+xanalog vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp ab_en annlogfilter_analog
+xlogic vdd 0 clk rst_n cmp ab code5 code4 code3 code2 code1 code0 step cal_en done ab_en calibration_cosim

@@ -83,6 +83,34 @@ def response(t, x_in, y_out, freqs, start, stop, tone_start):
     return {"fc_hz": corner_hz(f0, q), "q": q, "gain_db": 20 * np.log10(gain), "f0_hz": f0}
 
 
+def settle_time(t, x, change, freqs, start, stop, band):
+    """Time from change until x stays within band of its steady state, in seconds.
+
+    The steady state is a DC term and the tones, fitted over [start, stop]. The
+    output must have settled before start, or the window would hold the transient.
+    """
+    t, x = _check(t, x)
+    if not change < start:
+        raise MeasurementError("the change must come before the window")
+    tw, xw = _window(t, x, start, stop)
+    columns = [np.ones_like(tw)]
+    for f in freqs:
+        columns += [np.cos(2 * np.pi * f * tw), np.sin(2 * np.pi * f * tw)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(columns), xw, rcond=None)
+    after = (t >= change) & (t <= stop)
+    ta = t[after]
+    steady = np.full_like(ta, coef[0])
+    for k, f in enumerate(freqs):
+        steady += coef[1 + 2 * k] * np.cos(2 * np.pi * f * ta) + coef[2 + 2 * k] * np.sin(2 * np.pi * f * ta)
+    outside = np.nonzero(np.abs(x[after] - steady) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = ta[outside[-1]]
+    if last >= start:
+        raise MeasurementError(f"the output leaves its band at {last:g} s, inside the window")
+    return float(ta[outside[-1] + 1] - change)
+
+
 def thd_percent(t, x, f, start, stop, tone_start, harmonics=9):
     """Total harmonic distortion of a tone, harmonics 2 to harmonics + 1."""
     amps = np.abs(phasors(t, x, [f * k for k in range(1, harmonics + 2)], start, stop, tone_start))

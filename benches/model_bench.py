@@ -21,6 +21,7 @@ BENCHES = ROOT / "benches"
 CLOCK_PERIOD_S = 30.517578125e-6
 STEP_CLOCKS = 4
 TONE_START_S = 10.8e-3
+CLASS_A_STOP_S = 40.9e-3
 DAC_CODES = (0, 16, 32, 48, 63)
 REPLICA_CODES = (16, 48)
 CORE_BIAS = {"io1": 5.2e-9, "io2": 10.4e-9}
@@ -185,7 +186,7 @@ def block_parameters(runner, iref=IREF):
 # whole chain
 
 def chain(runner):
-    figures = runner.run("chain", "chain.sp", ["code", "cal_time_ms"], timeout=3600)
+    figures = runner.run("chain", "chain.sp", ["code", "cal_time_ms"], {"t_stop": CLASS_A_STOP_S}, timeout=3600)
     try:
         figures.update(chain_figures(str(runner.folder), "chain.dat", TONE_START_S))
     except MeasurementError as error:

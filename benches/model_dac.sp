@@ -10,9 +10,9 @@ xbench_diode_low reference_low reference_low 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
 xbench_sink iref reference_diode reference_sink 0 sky130_fd_pr__nfet_01v8 w=4 l=20
 xbench_sink_low reference_sink reference_low 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20
 
-xbias vdd 0 iref idac idc icas pcas bias_mirror
+xbias vdd 0 iref idac idc icas pcas 0 iq icas_ab bias_mirror
 xcas_load icas icas 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2
-xdac vdd 0 idac cal_en b5 b4 b3 b2 b1 b0 io1 io2 ior ia iab ith is1 is2 isr dac6
+xdac vdd 0 idac cal_en b5 b4 b3 b2 b1 b0 io1 io2 ior ia iab ith is1 is2 isr 0 io1b io2b is1b is2b dac6
 
 * code and cal_en, through 1 kohm
 vcal_drive cal_drive 0 dc {vdd}

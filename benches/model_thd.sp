@@ -20,8 +20,8 @@ vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
-xbias vdd 0 iref idac idc vcas pcas bias_mirror
-xdac vdd 0 idac cal_en code5 code4 code3 code2 code1 code0 b1 b2 ior ia iab ith x1 x2 isr dac6
+xbias vdd 0 iref idac idc vcas pcas 0 iq icas_ab bias_mirror
+xdac vdd 0 idac cal_en code5 code4 code3 code2 code1 code0 b1 b2 ior ia iab ith x1 x2 isr 0 io1b io2b is1b is2b dac6
 
 * replica outputs, off after calibration, into diodes and held nodes
 xload_ior ior ior 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2

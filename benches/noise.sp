@@ -41,7 +41,8 @@ rload load outm 100k noisy=0
 cload outm 0 1p
 vmout outm out 0
 
-xdut vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp annlogfilter_analog
+xdut vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp ab_en annlogfilter_analog
+rab 0 ab_en 1k
 
 .control
 set num_threads=1

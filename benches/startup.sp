@@ -31,7 +31,8 @@ vload load 0 0.8
 rload load out 100k
 cload out 0 1p
 
-xanalog vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp annlogfilter_analog
+xanalog vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp ab_en annlogfilter_analog
+rab 0 ab_en 1k
 
 * The replica's output current follows exp(v(xr)/(n UT)), so 0.15 mV on xr is
 * about 0.5% of Ir at 0 C. The comparator node must be at rest as well.

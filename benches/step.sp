@@ -29,7 +29,8 @@ rload load outm 100k
 cload outm 0 1p
 vmout outm out 0
 
-xdut vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp annlogfilter_analog
+xdut vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp ab_en annlogfilter_analog
+rab 0 ab_en 1k
 ccmp cmp 0 5f
 
 .control

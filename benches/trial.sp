@@ -45,7 +45,8 @@ vload load 0 0.8
 rload load out 100k
 cload out 0 1p
 
-xanalog vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp annlogfilter_analog
+xanalog vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp ab_en annlogfilter_analog
+rab 0 ab_en 1k
 
 * The search keeps a bit when the comparator is still low four clocks
 * (122.07 us) after step rises, so trial_us against 122.07 is the decision.

@@ -1,6 +1,6 @@
 * cascoded pMOS bias mirror
 
-.subckt bias_mirror vdd vss iref idac idc icas cascode
+.subckt bias_mirror vdd vss iref idac idc icas cascode ab_en iq icas_ab
 
 * reference, unit 50/2 (5 nA, about 0.1 nA per square)
 xreference reference_source iref vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ 4 units for iref = 20 nA
@@ -15,10 +15,24 @@ xcascode_diode cascode cascode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 
 * outputs
 xdac dac_source iref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ 2 units, idac = 10 nA
 xdac_cascode idac cascode dac_source vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xdc dc_source iref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ 2 units, idc = 10 nA
+xdc dc_source iref dc_switched vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ 2 units, idc = 10 nA
 xdc_cascode idc cascode dc_source vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdc_switch dc_switched ab_en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in class AB, drops under 0.1 mV at 10 nA
 xcas cas_source iref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ 2 units, icas = 10 nA for the cascode bias of lpf2_core
 xcas_cascode icas cascode cas_source vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* class-AB outputs, on only while ab_en is high
+* Iq is a copy of idc in device and switch, so each core rests at the same state currents
+* in both modes. The second core gets a cascode bias of its own, so class A keeps its
+* operating point exactly.
+xab_inverter_n ab_off ab_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xab_inverter_p ab_off ab_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xiq iq_source iref iq_switched vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ 2 units, iq = 10 nA
+xiq_cascode iq cascode iq_source vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xiq_switch iq_switched ab_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcas_ab cas_ab_source iref cas_ab_switched vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ 2 units, 10 nA for the second core's cascode bias
+xcas_ab_cascode icas_ab cascode cas_ab_source vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcas_ab_switch cas_ab_switched ab_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference line boost
 * The DAC's reference line carries about 25 pF of gate, and idac alone took 0.9 ms to slew it up
@@ -38,4 +52,5 @@ xboost_kick vdd boost_enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=
 cwire_iref iref vss 0.2p
 cwire_cascode cascode vss 0.2p
 cwire_boost_enable boost_enable vss 0.01p
+cwire_ab_off ab_off vss 0.01p
 .ends bias_mirror

@@ -1,6 +1,6 @@
 * 6-bit current DAC with cascoded fan-out
 
-.subckt dac6 vdd vss idac cal_en b5 b4 b3 b2 b1 b0 io1 io2 ior ia iab ith is1 is2 isr
+.subckt dac6 vdd vss idac cal_en b5 b4 b3 b2 b1 b0 io1 io2 ior ia iab ith is1 is2 isr ab_en io1b io2b is1b is2b
 
 * Ior = ratio x Io1, and Ia, Ib, Ith and Isr scale with it
 * The search truncates, so its target is set half an LSB (0.57%) above 250 Hz, and the codes it
@@ -118,6 +118,15 @@ xio1 io1_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=4.4 ad=72.5 as=72.5 
 xio1_cascode io1 cascode io1_source vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xio2 io2_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=4.4 ad=145 as=145 pd=1000.58 ps=1000.58 $ 4 units
 xio2_cascode io2 cascode io2_source vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* second core's Io1 and Io2, switched at the source side
+* Switching the drains would leave the cascodes' sources to drift and kick the fan line at
+* each change of mode, so the switch sits between vdd and the unit's source instead.
+xio1b io1b_source fan io1b_switched vdd sky130_fd_pr__pfet_01v8 w=250 l=4.4 ad=72.5 as=72.5 pd=500.58 ps=500.58 $ as xio1
+xio1b_cascode io1b cascode io1b_source vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xio1b_switch io1b_switched ab_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 0.1 mV at 5 nA
+xio2b io2b_source fan io2b_switched vdd sky130_fd_pr__pfet_01v8 w=500 l=4.4 ad=145 as=145 pd=1000.58 ps=1000.58 $ as xio2
+xio2b_cascode io2b cascode io2b_source vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+xio2b_switch io2b_switched ab_off vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xior1 ior_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={125*ratio} l=4.4 ad={36.25*ratio} as={36.25*ratio} pd={250*ratio+0.58} ps={250*ratio+0.58} $ 2 units for each unit of ratio
 xior2 ior_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={125*ratio} l=4.4 ad={36.25*ratio} as={36.25*ratio} pd={250*ratio+0.58} ps={250*ratio+0.58}
 xior_cascode ior_on cascode ior_source vdd sky130_fd_pr__pfet_01v8 w={50*ratio} l=0.5 ad={14.5*ratio} as={14.5*ratio} pd={100*ratio+0.58} ps={100*ratio+0.58}
@@ -157,6 +166,10 @@ xsink_bias_feed_cascode sink_bias cascode sink_bias_source vdd sky130_fd_pr__pfe
 * calibration switches
 xenable_n cal_off cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenable_p cal_off cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mode
+xab_inverter_n ab_off ab_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xab_inverter_p ab_off ab_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xior_switch ior cal_off ior_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xia_switch ia cal_off ia_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xiab_switch iab cal_off iab_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -173,6 +186,8 @@ xsink_diode sink_reference sink_gate vss vss sky130_fd_pr__nfet_01v8 w=448 l=20 
 xis1 is1 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=112 l=20 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 4 units, long L because there is no room for a cascode at 0.13 V
 xis2 is2 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=224 l=20 ad=64.96 as=64.96 pd=448.58 ps=448.58 $ 8 units
 xisr isr_on sink_gate vss vss sky130_fd_pr__nfet_01v8 w={112*ratio} l=20 ad={32.48*ratio} as={32.48*ratio} pd={224*ratio+0.58} ps={224*ratio+0.58} $ 4 units for each unit of ratio
+xis1b is1b sink_gate vss vss sky130_fd_pr__nfet_01v8 w=112 l=20 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ second core, as xis1
+xis2b is2b sink_gate vss vss sky130_fd_pr__nfet_01v8 w=224 l=20 ad=64.96 as=64.96 pd=448.58 ps=448.58 $ second core, as xis2
 xisr_switch isr cal_en isr_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
@@ -203,4 +218,5 @@ cwire_cascode cascode vss 0.5p
 cwire_sink_gate sink_gate vss 0.5p
 cwire_sink_bias sink_bias vss 0.1p
 cwire_idac idac vss 0.3p
+cwire_ab_off ab_off vss 0.01p
 .ends dac6

@@ -293,3 +293,29 @@ order term assumes small, and the model's THD ran away from the transistors'
 Fix: each lag is an exact state of its own (C·n·UT dI/dt = I·(Iin - I)), with a
 twin held at its rest time constant so that only the change from rest is added
 to the fitted linear model. The model now gives 1.76% at m = 0.9.
+
+Splitter copy of Ip at the wrong drain voltage
+----------------------------------------------
+
+The splitter's first copy of Ip had its cascode's gate on the loop's top node,
+so the copy's drain sat nUT·ln(Ip/In) below the input diode's. That difference is
+odd in the input, and through the kit's drain conductance it made the p branch's
+gain follow the signal. The ab_branches testbench at tt, on the analog top in
+class AB at code 32, read a branch gain difference of -1.48% from the DC transfer
+at -15, 0 and +15 nA, and the thd_ab bench read 0.30% at 50 Hz with 0.13% of
+second harmonic. The input diode now has a cascode of its own, a shift unit with
+its gate on the loop's lower node, and the copy repeats the diode and its cascode,
+so both drains sit exactly one shift-unit VGS below that node, about 0.15 V. The
+same testbench then read +0.76%, and thd_ab 0.27% at 50 Hz.
+
+Trapezoidal ringing in the chain bench's meters after the change of mode
+------------------------------------------------------------------------
+
+The first chain run with the class-AB segment read garbage at the input pin after
+ab rose. The input record alternated by ±3.4 µA from one 5 µs sample to the next,
+and the output record by ±0.19 nA, while the filter's own output tones matched
+class A's within 1%. The meters are zero-volt sources, and each had the bench's
+1 pF on one side and the pin's own capacitance on the other. The fast step of the
+input node at the change of mode started a ringing of that capacitor pair, which
+trapezoidal integration does not damp. Both meters now sit before the bench's
+capacitance, so no capacitor pair is joined through them.

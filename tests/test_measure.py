@@ -244,3 +244,41 @@ def test_post_prints_figures_and_fails_on_a_measurement_error(capsys):
     assert measure.run_post("test_post", broken) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "test_post: no tones" in captured.err
+
+
+# settling after a change of mode
+
+def decay_record(amplitude, tau, change=2e-3, t_end=30e-3):
+    t = np.arange(0, t_end, 5e-6)
+    steady = 1e-9 + sum(1.25e-9 * np.sin(2 * np.pi * f * t) for f in TONES)
+    return t, steady + amplitude * np.exp(-(t - change) / tau) * (t >= change)
+
+
+@pytest.mark.parametrize("amplitude", [10e-9, -10e-9])
+def test_settle_time_of_a_known_decay(amplitude):
+    t, y = decay_record(amplitude, 0.5e-3)
+    settle = measure.settle_time(t, y, 2e-3, TONES, 8e-3, 28e-3, 0.15e-9)
+    assert settle == pytest.approx(0.5e-3 * np.log(10 / 0.15), rel=0.01)
+
+
+def test_settle_time_follows_the_time_constant():
+    slow = measure.settle_time(*decay_record(10e-9, 1.0e-3), 2e-3, TONES, 8e-3, 28e-3, 0.15e-9)
+    fast = measure.settle_time(*decay_record(10e-9, 0.5e-3), 2e-3, TONES, 8e-3, 28e-3, 0.15e-9)
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+def test_settle_time_without_a_transient_is_zero():
+    t, y = decay_record(0.0, 0.5e-3)
+    assert measure.settle_time(t, y, 2e-3, TONES, 8e-3, 28e-3, 0.15e-9) == 0.0
+
+
+def test_settle_time_still_moving_in_the_window_fails():
+    t, y = decay_record(10e-9, 3e-3)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(t, y, 2e-3, TONES, 8e-3, 28e-3, 0.15e-9)
+
+
+def test_settle_time_with_the_change_after_the_window_start_fails():
+    t, y = decay_record(10e-9, 0.5e-3)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(t, y, 9e-3, TONES, 8e-3, 28e-3, 0.15e-9)

@@ -11,9 +11,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
 from test_measure import search_record, section
 
+sys.path.insert(0, str(ROOT / "benches"))
+from measure import corner_hz as measure_corner
+
 # script, its arguments, the record it reads and the number of vectors in it
 POSTS = {
     "chain": (["benches/chain_post.py", "chain.dat", "10.8e-3"], "chain.dat", 2),
+    "chain_ab": (["benches/chain_post.py", "chain.dat", "10.8e-3", "40.9e-3"], "chain.dat", 2),
     "recal": (["benches/chain_post.py", "recal.dat", "26.4e-3"], "recal.dat", 2),
     "decisions": (["benches/decisions_post.py"], "decisions.dat", 4),
     "idle": (["benches/idle_post.py"], "idle.dat", 1),
@@ -64,6 +68,30 @@ def test_chain_post_reads_an_ideal_section(tmp_path):
     assert result["fc_hz"] == pytest.approx(250, rel=2e-3)
     assert result["q"] == pytest.approx(0.7071, rel=2e-3)
     assert result["gain_db"] == pytest.approx(0, abs=0.02)
+
+
+def test_chain_post_reads_both_modes_and_the_settling(tmp_path):
+    t, x, y = tone_record(10.8e-3, 67e-3)
+    _, y_ab, _ = signal.lsim(section(f0=240, q=0.75), 0.9 * (x - 10e-9), t)
+    after = t >= 40.9e-3
+    y[after] = y_ab[after] - 10e-9 * np.exp(-(t[after] - 40.9e-3) / 0.8e-3)
+    write_wrdata(tmp_path / "chain.dat", t, x, y)
+    result = figures(run_post("chain_ab", tmp_path))
+    assert result["fc_hz"] == pytest.approx(250, rel=2e-3)
+    assert result["q"] == pytest.approx(0.7071, rel=2e-3)
+    assert result["fc_ab_hz"] == pytest.approx(float(measure_corner(240, 0.75)), rel=2e-3)
+    assert result["q_ab"] == pytest.approx(0.75, rel=2e-3)
+    assert result["gain_ab_db"] == pytest.approx(20 * np.log10(0.9), abs=0.02)
+    assert result["settle_ab_ms"] == pytest.approx(0.8 * np.log(10 / 0.15), rel=0.02)
+
+
+def test_chain_post_with_ab_inside_the_class_a_window_fails(tmp_path):
+    t, x, y = tone_record(10.8e-3, 67e-3)
+    write_wrdata(tmp_path / "chain.dat", t, x, y)
+    result = subprocess.run([sys.executable, "benches/chain_post.py", "chain.dat", "10.8e-3", "30e-3"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True,
+                            timeout=120)
+    assert_fails(result)
 
 
 def test_decisions_post_reads_a_clean_search(tmp_path):
