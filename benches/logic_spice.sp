@@ -77,18 +77,21 @@ if done_time > 0 and cal_en_time > 0
 end
 
 * ab_en held low through the search, then following ab without a clock
+* A run whose done never rises is searched to its end for ab_en.
+let search_end = 11e-3
+if done_time > 0
+  let search_end = done_time
+end
 let ab_en_search = -1
 let ab_time = -1
 let ab_en_time = -1
-if done_time > 0
-  meas tran ab_en_search max v(ab_en) from = 0 to = $&done_time
-end
+meas tran ab_en_search max v(ab_en) from = 0 to = $&search_end
 meas tran ab_time when v(ab) = v(half) rise = 2
 meas tran ab_en_time when v(ab_en) = v(half) rise = 1
 if ab_en_search >= 0
   echo "ab_en_search_max_v = $&ab_en_search"
 end
-if ab_time > 0 and ab_en_time > ab_time
+if ab_time > 0 and ab_en_time >= ab_time
   let ab_en_lag_ns = (ab_en_time - ab_time) * 1e9
   echo "ab_en_lag_ns = $&ab_en_lag_ns"
 end
