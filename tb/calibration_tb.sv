@@ -133,9 +133,9 @@ module calibration_tb;
                 expected_step = 1'b1;
     endfunction
 
-    // Once done is high ab_en must follow ab with the clock stopped. The clock
-    // is held low while ab toggles, then started again a quarter clock before
-    // the next check.
+    // Once done is high ab_en must follow ab with the clock stopped low. The
+    // task returns a quarter clock after the first edge of the restarted clock,
+    // where the search makes its checks.
     task automatic follow_without_clock(input int target_code);
         int edges_before;
 
