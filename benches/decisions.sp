@@ -30,7 +30,9 @@ rslow step replica_slow {tau_slow / 1n}
 cslow replica_slow 0 1n
 bcompare cmp_source 0 v = v(half) * (1 + tanh(((v(code_value) > {target + 0.5} ? v(replica_fast) : v(replica_slow)) - v(half)) / 5m))
 rcompare cmp_source cmp 10k
-xlogic vdd 0 clk rst_n cmp code5 code4 code3 code2 code1 code0 step cal_en done calibration_cosim
+* ab is held high through the search, which must leave every decision as it is
+rab vdd ab 10k
+xlogic vdd 0 clk rst_n cmp ab code5 code4 code3 code2 code1 code0 step cal_en done ab_en calibration_cosim
 cload_step step 0 20f
 cload_done done 0 20f
 .ends search
