@@ -19,8 +19,8 @@ edge fixed the timing but still ended at code 13 against a target of 45.
 Fix: the whole-chain and idle benches run the same gate netlist in Icarus through
 ngspice's d_cosim, with a kit buffer at transistor level on the analog side of
 every bridge. The decisions bench shows that this reaches the target of the
-gate-level testbench trial by trial. The idle bench keeps a kit-cell copy of the
-netlist on the supply, held in reset, for the logic's leakage.
+gate-level testbench trial by trial. The idle bench adds the leakage of a
+kit-cell copy of the netlist, held in reset in a short run of its own.
 
 Replica output level at 70 C
 ----------------------------

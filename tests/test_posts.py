@@ -16,7 +16,6 @@ POSTS = {
     "chain": (["benches/chain_post.py", "chain.dat", "10.8e-3"], "chain.dat", 2),
     "recal": (["benches/chain_post.py", "recal.dat", "26.4e-3"], "recal.dat", 2),
     "decisions": (["benches/decisions_post.py"], "decisions.dat", 4),
-    "idle": (["benches/idle_post.py"], "idle.dat", 1),
     "step": (["benches/step_post.py"], "step.dat", 1),
     "thd": (["benches/thd_post.py"], "thd.dat", 2),
 }
@@ -70,12 +69,6 @@ def test_decisions_post_reads_a_clean_search(tmp_path):
     t, step, code = search_record(45)
     write_wrdata(tmp_path / "decisions.dat", t, np.zeros_like(t), code, step, np.zeros_like(t))
     assert figures(run_post("decisions", tmp_path)) == {"final_code": 45, "decision_errors": 0}
-
-
-def test_idle_post_reads_the_load_current(tmp_path):
-    t = np.arange(0, 12e-3 + 2.5e-6, 5e-6)
-    write_wrdata(tmp_path / "idle.dat", t, np.full_like(t, -0.2e-6))
-    assert figures(run_post("idle", tmp_path))["idd_ua"] == pytest.approx(0.2, rel=1e-6)
 
 
 def test_step_post_reads_butterworth_overshoot(tmp_path):

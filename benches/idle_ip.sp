@@ -1,13 +1,13 @@
-* idle: whole IP calibrating from reset, clock stopped, then supply current
+* idle, whole IP: calibration from reset with the logic in Icarus, clock stopped, then its supply current
 .include ../circuits/annlogfilter_analog.spice
 .include ../logic/calibration_cosim.spice
 .model calibration_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/calibration.vvp"]
 
-* The search runs in Icarus, which draws no supply current, so a kit-cell copy of
-* the same gate netlist sits on the supply held in reset with its clock low. Its
-* leakage stands in for that of the logic after calibration, in a different state.
+* idle_bench.py sets t_stop to the end of its last window.
 .param tclk = 30.517578u
 .param cycles = 345
+.param t_stop=12m
+.csparam t_stop = {t_stop}
 
 * supply, ramped, with a source resistance and local decoupling
 vsup vsup 0 pwl 0 0 100u {vdd}
@@ -44,26 +44,16 @@ cload out 0 1p
 xanalog vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp annlogfilter_analog
 xlogic vdd 0 clk rst_n cmp code5 code4 code3 code2 code1 code0 step cal_en done calibration_cosim
 
-* leakage stand-in
-rcopy_clk 0 copy_clk 1k
-rcopy_rst 0 copy_rst_n 1k
-rcopy_cmp 0 copy_cmp 1k
-xcopy vdd 0 copy_clk copy_rst_n copy_cmp copy5 copy4 copy3 copy2 copy1 copy0 copy_step copy_cal_en copy_done calibration
-
-* The static kit-cell copy dominates the load time of every iteration, and KLU
-* roughly halves the CPU of a matrix this size against the default solver.
-.option klu
-
 .control
 set num_threads=1
 save v(rst_n) v(done) i(vsup)
-tran 5u 12m 0 5u
+tran 5u $&t_stop 0 5u
 meas tran t_release when v(rst_n)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 let cal_time_ms = (t_done - t_release)*1e3
 print cal_time_ms
 let supply = i(vsup)
 linearize supply
-wrdata idle.dat supply
+wrdata idle_ip.dat supply
 .endc
 .end

@@ -100,8 +100,11 @@ The calibration logic runs in the chain, recal, idle and decisions benches as
 the synthesised gate netlist in Icarus through ngspice's d_cosim, with a kit
 buffer at transistor level on the analog side of every bridge, because the
 kit's cells at transistor level did not reproduce the gate-level decisions in
-ngspice. In the idle bench a kit-cell copy of the same netlist, held in reset,
-sits on the supply and stands in for the logic's leakage after calibration.
+ngspice. Icarus draws no supply current, so the idle bench (benches/idle_bench.py)
+runs two decks. The first is the whole IP calibrating from reset with the logic
+in Icarus, then idle with the clock stopped. The second is a kit-cell copy of the
+logic alone, held in reset for 0.3 ms, whose leakage stands in for the logic's
+after calibration. The bench prints both currents and their sum.
 
 One chain run at tt with the extracted core takes about 186 s of CPU. The CI run
 above took 31.6 minutes on 8 cores (141 minutes of CPU), over the 30 minutes
