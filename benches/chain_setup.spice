@@ -9,7 +9,8 @@ rsup vsup vdd 2
 cdec vdd 0 100p
 
 * reference, sunk from the iref pin through a cascoded nMOS mirror of the bench
-iref_bench vdd ref_diode pwl 0 0 100u 20n
+.param iref = 20n
+iref_bench vdd ref_diode pwl 0 0 100u {iref}
 xbench_diode ref_diode ref_diode ref_low 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbench_diode_low ref_low ref_low 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbench_sink iref ref_diode ref_sink 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
