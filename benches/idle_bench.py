@@ -12,8 +12,10 @@ from measure import MeasurementError, read_wrdata, supply_current  # noqa: E402
 from model_bench import BenchError, Runner, environment  # noqa: E402
 
 # Settled windows on the IP's supply after the clock has stopped, each giving
-# NAME_analog_ua and NAME_ua. The whole-IP run ends with the last window.
-WINDOWS_S = {"idd": (11.5e-3, 12.0e-3)}
+# NAME_analog_ua and NAME_ua, class A first and class AB after ab rises. The
+# whole-IP run ends with the last window.
+WINDOWS_S = {"idd": (11.5e-3, 12.0e-3), "idd_ab": (16.5e-3, 17.0e-3)}
+AB_RISE_S = 12.1e-3
 LOGIC_WINDOW_S = (100e-6, 250e-6)
 
 
@@ -53,7 +55,8 @@ def main():
         runner = Runner(paths["SIGNOFF_DIR"], paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"])
 
         stop = max(window[1] for window in WINDOWS_S.values())
-        timing = runner.run("idle_ip", "idle_ip.sp", ["cal_time_ms"], {"t_stop": stop}, timeout=3600)
+        timing = runner.run("idle_ip", "idle_ip.sp", ["cal_time_ms"], {"t_stop": stop, "t_ab": AB_RISE_S},
+                            timeout=3600)
         analog = window_currents(runner.folder / "idle_ip.dat", WINDOWS_S)
 
         check_reset(runner.run("idle_logic", "idle_logic.sp", ["done_v", "code5_v"]), vdd)

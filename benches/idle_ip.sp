@@ -3,10 +3,12 @@
 .include ../logic/calibration_cosim.spice
 .model calibration_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/calibration.vvp"]
 
-* idle_bench.py sets t_stop to the end of its last window.
+* idle_bench.py sets t_stop to the end of its last window, and t_ab to when ab rises
+* for the class-AB window, with the clock stopped.
 .param tclk = 30.517578u
 .param cycles = 345
-.param t_stop=12m
+.param t_stop=17m
+.param t_ab=12.1m
 .csparam t_stop = {t_stop}
 
 * supply, ramped, with a source resistance and local decoupling
@@ -31,6 +33,9 @@ cclk clk 0 1p
 vrst rsts 0 pwl 0 0 0.4m 0 0.40002m {vdd}
 rrst rsts rst_n 1k
 crst rst_n 0 1p
+vab abs 0 pwl 0 0 {t_ab} 0 {t_ab + 20n} {vdd}
+rab abs ab 1k
+cab ab 0 1p
 
 * no signal, from a 10 Gohm, 1 pF bench source
 rsig in 0 10g
@@ -41,8 +46,8 @@ vload load 0 0.8
 rload load out 100k
 cload out 0 1p
 
-xanalog vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp annlogfilter_analog
-xlogic vdd 0 clk rst_n cmp code5 code4 code3 code2 code1 code0 step cal_en done calibration_cosim
+xanalog vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp ab_en annlogfilter_analog
+xlogic vdd 0 clk rst_n cmp ab code5 code4 code3 code2 code1 code0 step cal_en done ab_en calibration_cosim
 
 .control
 set num_threads=1

@@ -5,12 +5,13 @@
 * add integration noise to the current read.
 vsup vdd 0 pwl 0 0 10u {vdd}
 
-* clock, reset and comparator held low through the source resistance of a pad driver
+* clock, reset, comparator and ab held low through the source resistance of a pad driver
 rclk 0 clk 1k
 rrst 0 rst_n 1k
 rcmp 0 cmp 1k
+rab 0 ab 1k
 
-xlogic vdd 0 clk rst_n cmp code5 code4 code3 code2 code1 code0 step cal_en done calibration
+xlogic vdd 0 clk rst_n cmp ab code5 code4 code3 code2 code1 code0 step cal_en done ab_en calibration
 
 .option klu
 
