@@ -5,7 +5,7 @@ KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LOGIC = build/logic
 CONFIG = signoff/annlogfilter.toml
 
-.PHONY: all logic layout layout-png test check sim signoff pending clean
+.PHONY: all logic layout layout-png test check sim sim-mismatch signoff pending clean
 
 all: logic layout
 
@@ -49,9 +49,12 @@ doc/lpf2_core_layout.png: build/gds/lpf2_core.gds scripts/layout_png.py
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-# whole chain at typical
+# whole chain at typical, and its ten mismatch samples at tt as a target of their own
 sim: logic layout
-	signoff sim $(CONFIG) chain --corner tt
+	signoff sim $(CONFIG) chain --corner tt --samples 0
+
+sim-mismatch: logic layout
+	signoff sim $(CONFIG) chain --corner tt --samples 10 -j $$(nproc)
 
 signoff: logic layout
 	signoff run signoff/lpf2_core.toml -j $$(nproc)

@@ -60,10 +60,12 @@ Pins
        (modulation index m = 0.5) for the distortion given below
    * - iout
      - output
-     - Idc plus the filtered signal, into a next stage held at 0.4 to 1.2 V
+     - Idc plus the filtered signal, into a next stage held at 0.4 to 1.2 V,
+       valid once done is asserted
    * - clk
      - input
      - 32.768 kHz calibration clock, which may stop once done is asserted
+       but must run until then (see Calibration)
    * - rst_n
      - input
      - asynchronous reset, active low; its release starts a calibration
@@ -96,11 +98,11 @@ Operating conditions
      - 70 °C
      - calibration runs at the operating temperature
    * - reference iref
-     - 18 nA
+     - 19 nA
      - 20 nA
-     - 29 nA
-     - range from the model (fc against iref below); the whole chain has been
-       run at 20 nA only
+     - 27 nA
+     - no corner's code at the end of the DAC, from the whole chain at both
+       ends (run F, fc against iref below)
    * - clock
      -
      - 32.768 kHz
@@ -259,6 +261,15 @@ Runs:
   model document.
 * (E) ``make model-thd`` at commit 3612d84, the large-signal model beside the
   schematic core.
+* (F) ``signoff sim signoff/annlogfilter.toml chain --corner C --at iref=I``
+  at commit fa9dda7, with the drawn core extracted: hot_highcap at 18 and
+  19 nA, cold_lowcap at 27, 28 and 29 nA.
+* (G) ``signoff sim signoff/annlogfilter.toml chain --corner tt`` at commit
+  fa9dda7, with the drawn core extracted.
+* (H) The idle testbench at commit f4b43e1, at tt with the drawn core
+  extracted, its whole-IP deck run once more with the clock cut to 150 cycles
+  and read over 5.5 to 6.0 ms (0.916 µA), plus the leakage of its kit-cell
+  logic (0.001 µA).
 
 Where the table says extracted, the whole circuit runs with the drawn core as
 Magic extracts it and every other block as schematic, with junction areas and
@@ -301,6 +312,26 @@ A trial that finds the replica already past half its step clears its bit,
 because Io is then too large. A reset after done starts a fresh calibration, and
 the second search finds the same code at every corner (recal testbench in the
 CI run).
+
+iout is valid once done is asserted. During the wait it rises from zero to Idc
+as the bias paths and the core start, and during the trials the replica's steps
+disturb the currents that the core shares with it through the DAC. In the chain
+at tt (run G), read on its 5 µs grid from the release of rst_n to done, iout
+(10.05 nA at rest) spans -84 to +69 nA, and the current at iin, into the
+bench's 1 pF source, spans -48 to +29 nA. These are spikes one or two
+samples wide at the rising and falling edges of step in the last three trials,
+so narrower peaks may be higher than the grid shows. done itself brings a spike
+of ±3.2 nA on iout and 3.8 nA at iin, and over the next 0.33 ms, until the
+chain's tones start, iout moves between 8.5 and 10.7 nA. A next stage must
+therefore ignore iout until done is asserted, and the signal source at iin must
+tolerate those currents during calibration.
+
+The clock must run until done. If it stops earlier, the logic holds its state,
+so cal_en stays high, the replica path and the comparator stay on, and the code
+is left where the search was. With the clock stopped after 150 cycles, still in
+the wait with the code at 100000, the whole IP drew 0.917 µA at tt (run H),
+against 0.236 µA after done. A reset followed by a clock that runs on to done
+recovers the calibration.
 
 .. image:: datasheet_calibration.png
 
@@ -369,10 +400,47 @@ documents give the lines that make up this spread.
 fc against iref
 ---------------
 
-From the model at tt, cold_lowcap and hot_highcap (run D), the calibration holds
-fc within its limits for iref from 18 to 29 nA. Below 18 nA the DAC runs out of
-range at hot_highcap (code 63), and above 29 nA at cold_lowcap (code 0). The
-range is lopsided because hot_highcap already needs code 53 at 20 nA.
+The calibration absorbs process, temperature and mismatch only while its code
+is inside the DAC. A lower iref needs a higher code, so the low end of the iref
+range is set by hot_highcap, which needs code 53 at 20 nA, and the high end by
+cold_lowcap, which needs code 20. The whole chain at those two corners (run F)
+gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - iref
+     - corner
+     - code
+     - fc
+   * - 18 nA
+     - hot_highcap
+     - 63
+     - 244.6 Hz
+   * - 19 nA
+     - hot_highcap
+     - 59
+     - 249.3 Hz
+   * - 27 nA
+     - cold_lowcap
+     - 2
+     - 251.3 Hz
+   * - 28 nA
+     - cold_lowcap
+     - 0
+     - 250.6 Hz
+   * - 29 nA
+     - cold_lowcap
+     - 0
+     - 259.3 Hz
+
+From 19 to 27 nA (-5% to +35% around the nominal 20 nA) no corner's code is at
+an end of the DAC, and that is the range the operating conditions give. Beyond
+it the corner nearest the end sits at code 63 or 0, and its fc then follows
+iref in proportion, uncorrected, with its mismatch no longer absorbed either.
+At 18 nA hot_highcap is already 2.2% low and at 29 nA cold_lowcap 3.7% high,
+before mismatch, whose σ is 1.7% of fc (run C). The model (run D) puts the ends
+at the same currents.
 
 Area
 ----

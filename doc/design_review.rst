@@ -95,11 +95,14 @@ been made yet, and the list of open items says why.
      - costs CI time
      - The chain runs the logic through d_cosim; thd and noise find their code
        by .ac search without the logic.
-     - One chain run at tt with the extracted core takes about 186 s of CPU.
-       The CI run on a clean clone took 19.7 minutes on 8 cores (100 minutes
-       of CPU). The idle bench fell from 1,233 to about 725 s of CPU with KLU;
-       on the same netlist its current changed only by the bench's own 20 nA
-       mirror branch, which it no longer counts.
+     - One chain run at tt with the extracted core took 285 s of CPU
+       (signoff sim, commit fa9dda7). .ci/run on a clean clone took 31.1
+       minutes on 8 cores (159 minutes of CPU) on commit cc24304, 31.6
+       minutes (141) on ec80c50 and 25 min 16 s (128) on 31c1e03. The idle
+       bench, which ended the rows in those runs, now takes the logic's
+       leakage from a short run of the kit-cell copy alone and took 313 s of
+       CPU (signoff sim, commit f4b43e1). Its reference mirror is on a supply
+       of its own, so it counts the IP's current only.
    * - 9
      - The replica's loop devices were 1,000 um2, so its gain error reached 4.2%
        of fc at 3 sigma.

@@ -263,7 +263,11 @@ iref (244.9 Hz at 18 nA, 231.5 Hz at 17 nA). Above it, cold_lowcap sits at code
 0 and fc rises (259.8 Hz at 29 nA, 268.5 Hz at 30 nA). The model therefore
 supports iref from 18 to 29 nA, that is -10 % to +45 % around the nominal
 20 nA, at 1 nA resolution. These are model figures from block testbenches at
-each iref. The whole chain has been run at 20 nA only.
+each iref. The whole chain with the extracted core (signoff sim with --at
+iref at commit fa9dda7) agrees at the ends: hot_highcap at code 59 at 19 nA
+and 63 at 18 nA, cold_lowcap at code 2 at 27 nA and 0 at 28 nA. The datasheet
+therefore takes 19 to 27 nA, where no corner's code is at an end of the DAC
+and the calibration still absorbs mismatch.
 
 Noise and dynamic range
 -----------------------

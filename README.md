@@ -44,8 +44,8 @@ Q = 0.707 from a device ratio.
 | iref | in | 20 nA sunk by the user from the internal pMOS diode |
 | iin | in | signal current, up to ±5 nA (m = 0.5) around the internal Idc of 10 nA |
 | iout | out | Idc plus the filtered signal, into a next stage held at 0.4 to 1.2 V |
-| clk, rst_n | in | 32.768 kHz clock and asynchronous reset; the clock may stop after done |
-| done, code[5:0] | out | calibration finished, and the code it chose |
+| clk, rst_n | in | 32.768 kHz clock and asynchronous reset; the clock may stop after done, not before |
+| done, code[5:0] | out | calibration finished (iout is valid from then on), and the code it chose |
 
 Calibration starts when rst_n is released and takes W + 6·N + 5·S + 2 = 330
 clocks (10.07 ms), with a wait W of 144 clocks for the replica path to start, a
@@ -106,14 +106,17 @@ in Icarus, then idle with the clock stopped. The second is a kit-cell copy of th
 logic alone, held in reset for 0.3 ms, whose leakage stands in for the logic's
 after calibration. The bench prints both currents and their sum.
 
-One chain run at tt with the extracted core takes about 186 s of CPU. The CI run
-above took 31.6 minutes on 8 cores (141 minutes of CPU), over the 30 minutes
-we aim at. signoff starts the fifteen chain runs first, and the idle bench, the
-longest single run (12 minutes alone, 21 minutes with every core busy), starts
-about four minutes in and ends the rows. Listing it first in the configuration
-did not change that order (a second CI run, on cc24304, took 31.1 minutes), so
-the configuration keeps its earlier order. The model bench adds a chain run at
-each corner, and the faults take 3.5 to 4.5 minutes after the rows.
+`.ci/run` on a clean clone, on 8 cores with an empty home folder, took 31.1
+minutes and 159 minutes of CPU on commit cc24304, 31.6 minutes and 141 minutes
+of CPU on ec80c50, and 25 min 16 s and 128 minutes of CPU on 31c1e03, against
+the 30 minutes we aim at. signoff starts the fifteen chain runs first. In those
+runs the idle bench still carried the kit-cell logic through the whole
+calibration, and as the longest single run it ended the rows. One chain run at
+tt with the extracted core took 4.8 minutes and 285 s of CPU, and the idle bench
+as it is now took 5.2 minutes and 313 s of CPU (both `signoff sim` at tt, one
+bench at a time on a machine shared with other jobs, commits fa9dda7 and
+f4b43e1). The model bench adds a chain
+run at each corner, and the faults run after the rows.
 
 ![drawn core](doc/lpf2_core_layout.png)
 
@@ -152,6 +155,13 @@ Two commands set up and run everything from a clone:
     make sim     # the whole chain at typical, through signoff
     make test    # unit tests of the logic, the converter and the measurements
 
+`make sim` runs one chain at tt, which took 4.8 minutes and 285 s of CPU on
+commit fa9dda7. `make sim-mismatch` runs the chain's ten mismatch samples at
+tt, the row fc_mismatch, and signoff runs the chain at tt beside them. Run with
+-j 2 in place of the target's job for every core, on a machine shared with
+other jobs, those eleven runs took 26 minutes and 48 minutes of CPU on the same
+commit (fc 242.5 to 252.8 Hz over the samples).
+
 `make check` runs what CI runs: the logic and layout build, the unit tests, the
 whole sign-off of both configurations (signoff/lpf2_core.toml for the drawn
 core, signoff/annlogfilter.toml for the IP) and the list of open items. Longer
@@ -159,6 +169,7 @@ runs stay outside CI, and their tables are written into doc/ by scripts:
 
 | target | what it runs | document |
 |---|---|---|
+| make sim-mismatch | the whole chain, the ten fixed-seed samples of the row fc_mismatch at tt | signoff's table |
 | make mismatch | the whole chain, 100 fixed-seed samples at tt | doc/mismatch.rst |
 | make mismatch-split | 100 samples of each block alone at tt, and 1% sensitivities | doc/mismatch.rst |
 | make crossings | each block's shortest testbench at the five corners and eight sf and fs crossings | doc/crossings.rst |
