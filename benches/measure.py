@@ -83,12 +83,17 @@ def response(t, x_in, y_out, freqs, start, stop, tone_start):
     return {"fc_hz": corner_hz(f0, q), "q": q, "gain_db": 20 * np.log10(gain), "f0_hz": f0}
 
 
+def harmonics_percent(t, x, f, start, stop, tone_start, harmonics=9):
+    """Amplitudes of harmonics 2 to harmonics + 1 of a tone, in percent of the fundamental."""
+    amps = np.abs(phasors(t, x, [f * k for k in range(1, harmonics + 2)], start, stop, tone_start))
+    if amps[0] <= 1e-6 * np.max(np.abs(x)):
+        raise MeasurementError("no fundamental")
+    return 100 * amps[1:] / amps[0]
+
+
 def thd_percent(t, x, f, start, stop, tone_start, harmonics=9):
     """Total harmonic distortion of a tone, harmonics 2 to harmonics + 1."""
-    amps = np.abs(phasors(t, x, [f * k for k in range(1, harmonics + 2)], start, stop, tone_start))
-    if amps[0] <= 0:
-        raise MeasurementError("no fundamental")
-    return 100 * float(np.sqrt(np.sum(amps[1:] ** 2)) / amps[0])
+    return float(np.sqrt(np.sum(harmonics_percent(t, x, f, start, stop, tone_start, harmonics) ** 2)))
 
 
 def overshoot_percent(t, y, step_time, settle_start):

@@ -118,6 +118,34 @@ def test_thd_of_a_clean_section_and_of_a_known_harmonic():
     assert reading != pytest.approx(2.0 / gain_50hz * 0.97, rel=1e-3)
 
 
+def test_harmonics_in_order_against_the_fundamental():
+    t = np.arange(0, 40e-3, 5e-6)
+    tone = 4e-9 * np.sin(2 * np.pi * 50 * t)
+    second = 0.03e-9 * np.sin(2 * np.pi * 100 * t + 1.0)
+    third = 0.01e-9 * np.cos(2 * np.pi * 150 * t)
+    harmonics = measure.harmonics_percent(t, 7e-9 + tone + second + third, 50, 15e-3, 35e-3, 0.0, harmonics=3)
+    assert harmonics == pytest.approx([0.75, 0.25, 0.0], abs=1e-5)
+    harmonics = measure.harmonics_percent(t, tone + second / 3 + 3 * third, 50, 15e-3, 35e-3, 0.0, harmonics=3)
+    assert harmonics == pytest.approx([0.25, 0.75, 0.0], abs=1e-5)
+    harmonics = measure.harmonics_percent(t, 2 * tone + second + third, 50, 15e-3, 35e-3, 0.0)
+    assert harmonics[:2] == pytest.approx([0.375, 0.125], rel=1e-4)
+    assert measure.thd_percent(t, tone + second + third, 50, 15e-3, 35e-3, 0.0) == pytest.approx(np.hypot(0.75, 0.25), rel=1e-4)
+
+
+def test_harmonics_without_a_fundamental_or_a_record_fail():
+    t = np.arange(0, 40e-3, 5e-6)
+    with pytest.raises(MeasurementError, match="no fundamental"):
+        measure.harmonics_percent(t, np.full_like(t, 1e-9), 50, 15e-3, 35e-3, 0.0)
+    with pytest.raises(MeasurementError, match="not inside"):
+        measure.harmonics_percent(t, np.sin(2 * np.pi * 50 * t), 50, 15e-3, 45e-3, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.harmonics_percent(t[:10], np.zeros(10), 50, 0.0, 40e-6, 0.0)
+    garbled = np.sin(2 * np.pi * 50 * t)
+    garbled[100] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.harmonics_percent(t, garbled, 50, 15e-3, 35e-3, 0.0)
+
+
 def test_overshoot_of_butterworth_and_of_q_one():
     def step(t):
         return 1e-9 * (t >= 5e-3)

@@ -89,7 +89,22 @@ def test_thd_post_reads_a_known_harmonic(tmp_path):
     t = np.arange(0, 80e-3 + 2.5e-6, 5e-6)
     iout = 10e-9 + 5e-9 * np.sin(2 * np.pi * 50 * t) + 0.05e-9 * np.sin(2 * np.pi * 100 * t)
     write_wrdata(tmp_path / "thd.dat", t, np.zeros_like(t), iout)
-    assert figures(run_post("thd", tmp_path))["thd_pct"] == pytest.approx(1.0, rel=1e-3)
+    result = figures(run_post("thd", tmp_path))
+    assert result["thd_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert result["h2_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert result["h3_pct"] < 1e-4
+
+
+@pytest.mark.parametrize("second, third", [(0.6, 0.2), (0.2, 0.6)])
+def test_thd_post_keeps_the_second_and_third_apart(tmp_path, second, third):
+    t = np.arange(0, 80e-3 + 2.5e-6, 5e-6)
+    iout = (10e-9 + 5e-9 * np.sin(2 * np.pi * 50 * t) + 0.05e-9 * second * np.cos(2 * np.pi * 100 * t)
+            - 0.05e-9 * third * np.sin(2 * np.pi * 150 * t))
+    write_wrdata(tmp_path / "thd.dat", t, np.zeros_like(t), iout)
+    result = figures(run_post("thd", tmp_path))
+    assert result["h2_pct"] == pytest.approx(second, rel=1e-3)
+    assert result["h3_pct"] == pytest.approx(third, rel=1e-3)
+    assert result["thd_pct"] == pytest.approx(np.hypot(second, third), rel=1e-3)
 
 
 # missing and garbled records
