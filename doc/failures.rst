@@ -293,3 +293,58 @@ order term assumes small, and the model's THD ran away from the transistors'
 Fix: each lag is an exact state of its own (C·n·UT dI/dt = I·(Iin - I)), with a
 twin held at its rest time constant so that only the change from rest is added
 to the fitted linear model. The model now gives 1.76% at m = 0.9.
+
+Second harmonic of the class-A filter
+-------------------------------------
+
+The thd testbench gave 0.647% at tt on commit 31c1e03 with the extracted core
+(code 32), and nearly all of it was second harmonic (h2 0.638%, h3 0.105%). In
+class AB a core's second harmonic becomes third, so we traced it. Copies of the
+deck at code 32 held the drain of one device at a time at its operating point
+with a bench source and copied its current into its own node with a
+current-controlled source. That keeps the operating point and takes out only
+that device's dependence on its drain voltage. On the schematic core, whose h2
+was 0.626% at code 32, the second harmonic fell by these amounts:
+
+==============================================  ====================
+drain held                                      h2 drop, 50 Hz (%)
+==============================================  ====================
+is1 and is2 of dac6                             0.131
+xm21 (shift unit, source on x1)                 0.103
+xmf2 (drain on the input node)                  0.063
+xmd1 (input diode)                              0.043
+xmf1                                            0.042
+xmo                                             0.036
+xmp2 alone, xmp1 alone                          0.056, -0.054
+xm22                                            -0.014
+xm31, xm32                                      0.000
+every device above                              0.240
+==============================================  ====================
+
+The mirror pair xmp1 and xmp2 sits at matched drain voltages, so it costs
+nothing as a pair. At 10 Hz the schematic core's second harmonic was 0.476%, and 0.072% with
+every drain held, so the drain voltages are most of the static part, and the
+lags of the mirror gate and the input node add the rest at 50 Hz. The sinks
+were the largest single part. They sit at 0.15 to 0.17 V on x1 and x2, where a
+single 28/20 device gains 18 to 23% per volt of VDS, and the loss term then
+follows the logarithm of the state. With both sinks held in the same way, the
+extracted core gave 0.516% THD (h2 0.507%).
+
+Fix: every sink unit, the sink reference and the replica's isr included, is a
+self-cascode, with a 112/2 device above the 28/20 unit on the same gate. The
+bottom drain rests near 87 mV and the pair gains 3 to 7% per volt at 0.15 to
+0.17 V. The DAC testbench now reads is1 0.31%
+lower at 0.13 V than at 0.2 V, against 1.37% before. The thd testbench gives
+0.551% (h2 0.538%, h3 0.113%) at tt with the extracted core, now at code 33.
+The sinks' conductance had also damped both integrators, so Q rose slightly and
+the step testbench's overshoot at tt went from 4.79% to 5.14%.
+
+The replica lost the same damping on its isr, and its half-step time grew. With
+the ratio left at 4.885 the whole chain at tt chose code 35 at 255.4 Hz, and the
+trial bench put the decision point at code 35.86. The ratio is now 5.013, which
+brings that point back to 250 Hz plus half an LSB, and the chain at tt chose
+code 33 at 249.7 Hz (Q 0.724, gain -0.10 dB).
+
+The rest lies inside the drawn core, chiefly the input node's ground units
+against their cascoded partners and the drain of xm21.
+
