@@ -4,11 +4,11 @@
 
 * Ior = ratio x Io1, and Ia, Ib, Ith and Isr scale with it
 * The search truncates, so its target is set half an LSB (0.57%) above 250 Hz, and the codes it
-* picks then lie evenly about 250 Hz. With the self-cascoded sinks and a ratio of 4.885, the
-* trial bench put the decision point at tt at code 35.86, and the whole chain with the extracted
-* core chose code 35 at 255.4 Hz, so that point stood near 258 Hz. The ratio is 2.6% higher to
-* bring it to 251.4 Hz.
-.param ratio=5.013
+* picks then lie evenly about 250 Hz. With the self-cascoded sinks, at ratios of 5.013 and 4.945
+* the whole chain with the extracted core chose code 32 at 247.8 Hz, and at 4.945 the trial bench
+* read 122.00 us at code 33 against the 122.07 us decision. At 4.93 it reads 122.28 us, which puts
+* the decision point near code 33.2 (251.4 Hz), and the chain chose code 33 at 250.6 Hz.
+.param ratio=4.93
 
 * reference stack
 xreference reference_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=120 l=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 15 units of 8/8, one LSB (0.667 nA) each at idac = 10 nA, so code 28 gives Io1 = 5.2 nA
@@ -163,29 +163,28 @@ xia_switch ia cal_off ia_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.1
 xiab_switch iab cal_off iab_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xith_switch ith cal_off ith_on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sinks, unit 28/20 below a 112/2 top device on the same gate, one fan unit of current each
+* sinks, unit 28/20 below a 56/1 top device on the same gate, one fan unit of current each
 * The x nodes sit at 0.13 to 0.2 V, with no room for a cascode, and a single 28/20 device there
 * gains 18 to 23% per volt of VDS. That made the integrators' loss follow the log of their state,
 * the largest single part of the core's second harmonic. The top device, at 40 times the W/L of
-* the bottom one, holds the bottom drain near 90 mV, so the unit gains only 3 to 7% per volt at
+* the bottom one, holds the bottom drain near 70 mV, so the unit gains only 4 to 7% per volt at
 * 0.15 to 0.17 V, and down to 0.1 V it is no worse than the single device. The top carries about
-* 2% of the unit's mismatch.
+* 2% of the unit's mismatch. A 112/2 top gave a little less, but its gate made the sink line 40%
+* heavier and the start-up testbench too slow at hot_highcap.
 * The sink reference is cascoded so that its drain sits at 0.17 to 0.2 V, near the sinks' own
 * drains, rather than at its VGS. As a plain diode at 0.45 V it read 1.93 to 1.97 times its
 * reference, because these devices gain about 10% per volt of VDS in weak inversion at any length.
 * The cascode bias is a narrow diode at 1000 times the cascode's current density.
 xsink_bias sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_cascode sink_gate sink_bias sink_reference vss sky130_fd_pr__nfet_01v8 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
-xsink_top1 sink_reference sink_gate sink_low vss sky130_fd_pr__nfet_01v8 w=896 l=2 ad=259.84 as=259.84 pd=1792.58 ps=1792.58 $ 16 units
-xsink_top2 sink_reference sink_gate sink_low vss sky130_fd_pr__nfet_01v8 w=896 l=2 ad=259.84 as=259.84 pd=1792.58 ps=1792.58
+xsink_top sink_reference sink_gate sink_low vss sky130_fd_pr__nfet_01v8 w=896 l=1 ad=259.84 as=259.84 pd=1792.58 ps=1792.58 $ 16 units
 xsink_diode sink_low sink_gate vss vss sky130_fd_pr__nfet_01v8 w=448 l=20 ad=129.92 as=129.92 pd=896.58 ps=896.58 $ 16 units, matches the feed, 8,960 um2
-xis1_top is1 sink_gate is1_low vss sky130_fd_pr__nfet_01v8 w=448 l=2 ad=129.92 as=129.92 pd=896.58 ps=896.58 $ 4 units
+xis1_top is1 sink_gate is1_low vss sky130_fd_pr__nfet_01v8 w=224 l=1 ad=64.96 as=64.96 pd=448.58 ps=448.58 $ 4 units
 xis1 is1_low sink_gate vss vss sky130_fd_pr__nfet_01v8 w=112 l=20 ad=32.48 as=32.48 pd=224.58 ps=224.58
-xis2_top is2 sink_gate is2_low vss sky130_fd_pr__nfet_01v8 w=896 l=2 ad=259.84 as=259.84 pd=1792.58 ps=1792.58 $ 8 units
+xis2_top is2 sink_gate is2_low vss sky130_fd_pr__nfet_01v8 w=448 l=1 ad=129.92 as=129.92 pd=896.58 ps=896.58 $ 8 units
 xis2 is2_low sink_gate vss vss sky130_fd_pr__nfet_01v8 w=224 l=20 ad=64.96 as=64.96 pd=448.58 ps=448.58
-xisr_top1 isr_on sink_gate isr_low vss sky130_fd_pr__nfet_01v8 w={448*ratio/3} l=2 ad={129.92*ratio/3} as={129.92*ratio/3} pd={896*ratio/3+0.58} ps={896*ratio/3+0.58} $ 4 units for each unit of ratio
-xisr_top2 isr_on sink_gate isr_low vss sky130_fd_pr__nfet_01v8 w={448*ratio/3} l=2 ad={129.92*ratio/3} as={129.92*ratio/3} pd={896*ratio/3+0.58} ps={896*ratio/3+0.58}
-xisr_top3 isr_on sink_gate isr_low vss sky130_fd_pr__nfet_01v8 w={448*ratio/3} l=2 ad={129.92*ratio/3} as={129.92*ratio/3} pd={896*ratio/3+0.58} ps={896*ratio/3+0.58}
+xisr_top1 isr_on sink_gate isr_low vss sky130_fd_pr__nfet_01v8 w={112*ratio} l=1 ad={32.48*ratio} as={32.48*ratio} pd={224*ratio+0.58} ps={224*ratio+0.58} $ 4 units for each unit of ratio
+xisr_top2 isr_on sink_gate isr_low vss sky130_fd_pr__nfet_01v8 w={112*ratio} l=1 ad={32.48*ratio} as={32.48*ratio} pd={224*ratio+0.58} ps={224*ratio+0.58}
 xisr isr_low sink_gate vss vss sky130_fd_pr__nfet_01v8 w={112*ratio} l=20 ad={32.48*ratio} as={32.48*ratio} pd={224*ratio+0.58} ps={224*ratio+0.58}
 xisr_switch isr cal_en isr_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
