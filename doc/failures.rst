@@ -318,33 +318,38 @@ xmo                                             0.036
 xmp2 alone, xmp1 alone                          0.056, -0.054
 xm22                                            -0.014
 xm31, xm32                                      0.000
-every device above                              0.240
+all of the above                                0.240
 ==============================================  ====================
 
 The mirror pair xmp1 and xmp2 sits at matched drain voltages, so it costs
-nothing as a pair. At 10 Hz the schematic core's second harmonic was 0.476%, and 0.072% with
-every drain held, so the drain voltages are most of the static part, and the
-lags of the mirror gate and the input node add the rest at 50 Hz. The sinks
-were the largest single part. They sit at 0.15 to 0.17 V on x1 and x2, where a
-single 28/20 device gains 18 to 23% per volt of VDS, and the loss term then
-follows the logarithm of the state. With both sinks held in the same way, the
-extracted core gave 0.516% THD (h2 0.507%).
+nothing as a pair. At 10 Hz the schematic core's second harmonic was 0.476%,
+and 0.072% with every drain held, so the drain voltages are most of the static
+part, and the lags of the mirror gate and the input node add the rest at 50 Hz.
+The sinks were the largest single part. They sit at 0.15 to 0.17 V on x1 and
+x2, where a single 28/20 device gains 18 to 23% per volt of VDS, and the loss
+term then follows the logarithm of the state. With both sinks held in the same
+way, the extracted core gave 0.516% THD (h2 0.507%).
 
 Fix: every sink unit, the sink reference and the replica's isr included, is a
-self-cascode, with a 112/2 device above the 28/20 unit on the same gate. The
-bottom drain rests near 87 mV and the pair gains 3 to 7% per volt at 0.15 to
-0.17 V. The DAC testbench now reads is1 0.31%
-lower at 0.13 V than at 0.2 V, against 1.37% before. The thd testbench gives
-0.551% (h2 0.538%, h3 0.113%) at tt with the extracted core, now at code 33.
-The sinks' conductance had also damped both integrators, so Q rose slightly and
-the step testbench's overshoot at tt went from 4.79% to 5.14%.
+self-cascode, with a 56/1 device above the 28/20 unit on the same gate. The
+bottom drain rests near 70 mV and the pair gains 4 to 7% per volt at 0.15 to
+0.17 V. The DAC testbench now reads is1 0.36% lower at 0.13 V than at 0.2 V,
+against 1.37% before. On commit b451ebf, with the extracted core, the thd
+testbench gives 0.534% at tt, still at code 32 (h2 0.524%, h3 0.102%).
 
-The replica lost the same damping on its isr, and its half-step time grew. With
-the ratio left at 4.885 the whole chain at tt chose code 35 at 255.4 Hz, and the
-trial bench put the decision point at code 35.86. The ratio is now 5.013, which
-brings that point back to 250 Hz plus half an LSB, and the chain at tt chose
-code 33 at 249.7 Hz (Q 0.724, gain -0.10 dB).
+A first version had 112/2 top devices. It gave 0.551% (at code 33), but its
+gate made the sink line about 40% heavier, the line overshot after start-up and
+settled slowly, and the start-up testbench reached 2.30 ms at hot_highcap
+against its row of 2.19 ms. With the 56/1 tops it gives 1.80 to 2.02 ms at the
+five corners, against 1.87 ms (tt) to 1.99 ms (hot_highcap) before.
+
+The sinks' conductance had also damped both integrators, so Q rose slightly,
+and the step testbench's overshoot went from 4.5 to 4.9% to 4.81 to 5.09%. The
+replica lost the same damping on its isr and its half-step time grew, so the
+search chose a higher code. At a ratio of 4.945 the whole chain at tt chose
+code 32 at 247.8 Hz. The ratio is now 4.93, which puts the decision point near
+code 33.2, and the chain at tt chose code 33 at 250.6 Hz (Q 0.723, gain
+-0.10 dB).
 
 The rest lies inside the drawn core, chiefly the input node's ground units
 against their cascoded partners and the drain of xm21.
-
