@@ -319,3 +319,63 @@ class A's within 1%. The meters are zero-volt sources, and each had the bench's
 input node at the change of mode started a ringing of that capacitor pair, which
 trapezoidal integration does not damp. Both meters now sit before the bench's
 capacitance, so no capacitor pair is joined through them.
+
+Second harmonic of the class-A filter
+-------------------------------------
+
+The thd testbench gave 0.647% at tt on commit 31c1e03 with the extracted core
+(code 32), and nearly all of it was second harmonic (h2 0.638%, h3 0.105%). In
+class AB a core's second harmonic becomes third, so we traced it. Copies of the
+deck at code 32 held the drain of one device at a time at its operating point
+with a bench source and copied its current into its own node with a
+current-controlled source. That keeps the operating point and takes out only
+that device's dependence on its drain voltage. On the schematic core, whose h2
+was 0.626% at code 32, the second harmonic fell by these amounts:
+
+==============================================  ====================
+drain held                                      h2 drop, 50 Hz (%)
+==============================================  ====================
+is1 and is2 of dac6                             0.131
+xm21 (shift unit, source on x1)                 0.103
+xmf2 (drain on the input node)                  0.063
+xmd1 (input diode)                              0.043
+xmf1                                            0.042
+xmo                                             0.036
+xmp2 alone, xmp1 alone                          0.056, -0.054
+xm22                                            -0.014
+xm31, xm32                                      0.000
+all of the above                                0.240
+==============================================  ====================
+
+The mirror pair xmp1 and xmp2 sits at matched drain voltages, so it costs
+nothing as a pair. At 10 Hz the schematic core's second harmonic was 0.476%,
+and 0.072% with every drain held, so the drain voltages are most of the static
+part, and the lags of the mirror gate and the input node add the rest at 50 Hz.
+The sinks were the largest single part. They sit at 0.15 to 0.17 V on x1 and
+x2, where a single 28/20 device gains 18 to 23% per volt of VDS, and the loss
+term then follows the logarithm of the state. With both sinks held in the same
+way, the extracted core gave 0.516% THD (h2 0.507%).
+
+Fix: every sink unit, the sink reference and the replica's isr included, is a
+self-cascode, with a 56/1 device above the 28/20 unit on the same gate. The
+bottom drain rests near 70 mV and the pair gains 4 to 7% per volt at 0.15 to
+0.17 V. The DAC testbench now reads is1 0.36% lower at 0.13 V than at 0.2 V,
+against 1.37% before. On commit b451ebf, with the extracted core, the thd
+testbench gives 0.534% at tt, still at code 32 (h2 0.524%, h3 0.102%).
+
+A first version had 112/2 top devices. It gave 0.551% (at code 33), but its
+gate made the sink line about 40% heavier, the line overshot after start-up and
+settled slowly, and the start-up testbench reached 2.30 ms at hot_highcap
+against its row of 2.19 ms. With the 56/1 tops it gives 1.80 to 2.02 ms at the
+five corners, against 1.87 ms (tt) to 1.99 ms (hot_highcap) before.
+
+The sinks' conductance had also damped both integrators, so Q rose slightly,
+and the step testbench's overshoot went from 4.5 to 4.9% to 4.81 to 5.09%. The
+replica lost the same damping on its isr and its half-step time grew, so the
+search chose a higher code. At a ratio of 4.945 the whole chain at tt chose
+code 32 at 247.8 Hz. The ratio is now 4.93, which puts the decision point near
+code 33.2, and the chain at tt chose code 33 at 250.6 Hz (Q 0.723, gain
+-0.10 dB).
+
+The rest lies inside the drawn core, chiefly the input node's ground units
+against their cascoded partners and the drain of xm21.
