@@ -2,8 +2,10 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import read_wrdata, run_post, thd_percent
+from measure import harmonics_percent, read_wrdata, run_post
 
 TONE_START_S = 0.0
 WINDOW_S = (20e-3, 80e-3)
@@ -11,9 +13,12 @@ WINDOW_S = (20e-3, 80e-3)
 
 def figures(folder):
     result = {}
-    for tone_hz, name in ((50, "thd_pct"), (250, "thd_250_pct")):
+    for tone_hz, suffix in ((50, ""), (250, "_250")):
         t, _, iout = read_wrdata(os.path.join(folder, f"thd_ab_{tone_hz}.dat"), 2)
-        result[name] = thd_percent(t, iout, tone_hz, *WINDOW_S, TONE_START_S)
+        harmonics = harmonics_percent(t, iout, tone_hz, *WINDOW_S, TONE_START_S)
+        result[f"thd{suffix}_pct"] = float(np.sqrt(np.sum(harmonics ** 2)))
+        result[f"h2{suffix}_pct"] = float(harmonics[0])
+        result[f"h3{suffix}_pct"] = float(harmonics[1])
     return result
 
 

@@ -190,3 +190,40 @@ def test_chain_post_with_bad_arguments_fails(arguments, tmp_path):
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                             capture_output=True, text=True, timeout=120)
     assert_fails(result)
+
+
+# class AB distortion at two tones, each in its own record
+
+def thd_ab_records(folder, h2=0.0, h3=0.0):
+    t = np.arange(0, 80e-3 + 2.5e-6, 5e-6)
+    for tone, scale in ((50, 1.0), (250, 2.0)):
+        iout = 15e-9 * (np.sin(2 * np.pi * tone * t) + scale * h2 * np.sin(2 * np.pi * 2 * tone * t)
+                        + scale * h3 * np.sin(2 * np.pi * 3 * tone * t))
+        write_wrdata(folder / f"thd_ab_{tone}.dat", t, np.zeros_like(t), iout)
+
+
+def run_thd_ab_post(folder):
+    return subprocess.run([sys.executable, "benches/thd_ab_post.py"], cwd=ROOT,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True, timeout=120)
+
+
+def test_thd_ab_post_reads_each_tone_from_its_own_record(tmp_path):
+    thd_ab_records(tmp_path, h2=0.002, h3=0.004)
+    result = figures(run_thd_ab_post(tmp_path))
+    assert result["h2_pct"] == pytest.approx(0.2, rel=1e-3)
+    assert result["h3_pct"] == pytest.approx(0.4, rel=1e-3)
+    assert result["thd_pct"] == pytest.approx(np.hypot(0.2, 0.4), rel=1e-3)
+    assert result["h2_250_pct"] == pytest.approx(0.4, rel=1e-3)
+    assert result["h3_250_pct"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_thd_ab_post_without_the_250_hz_record_fails(tmp_path):
+    thd_ab_records(tmp_path)
+    (tmp_path / "thd_ab_250.dat").unlink()
+    assert_fails(run_thd_ab_post(tmp_path))
+
+
+def test_thd_ab_post_with_a_garbled_50_hz_record_fails(tmp_path):
+    thd_ab_records(tmp_path)
+    (tmp_path / "thd_ab_50.dat").write_text("Error: no such vector i(vmout)\n")
+    assert_fails(run_thd_ab_post(tmp_path))
