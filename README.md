@@ -13,14 +13,27 @@ tied to its source inside deep n-well. Both integrators share one unit capacitor
 C of 100 pF of MIM, and their bias currents are in the ratio 1 to 2, which sets
 Q = 0.707 from a device ratio.
 
+The IP has two modes, chosen by the pin ab once calibration is done. In class A
+the first core takes iin on top of an internal Idc of 10 nA, and its output sinks
+Idc plus the filtered signal. In class AB a current splitter divides iin into two
+positive currents Ip and In, with Ip − In = iin and Ip·In = Iq², after the class-AB
+circuit of the same overview (section IV). Each core filters one of them, and
+iout carries the difference, so the signal can swing to ±15 nA, three times the
+class-A full scale, while each core rests at Iq = 10 nA. Both cores rest at the
+same state currents in both modes, so the one calibration, always made in class
+A, serves both.
+
 ```
- iref ──► bias_mirror ──► dac6 ──Io1, Io2───────────► lpf2_core ◄── iin (+ Idc)
-  20 nA              │     ▲    └─Ior, Ia, Ib, Ith──► lpf1_replica    └──► iout
-                     │     │ code[5:0]                  │ Ir
-                     └─ Idc│                     cur_comparator ──cmp──┐
-                           │                                           ▼
-  clk (32.768 kHz), rst_n ─┴──────────────────────────────► calibration (RTL)
-                                          code, step, cal_en, done ◄───┘
+ iref ─► bias_mirror ─idac─► dac6 ─Io1, Io2─────────────► lpf2_core (p) ────────────────┬─► iout
+ 20 nA    │  │                ▲  ├─Io1, Io2 (class AB)──► lpf2_core (n) ─► output_mirror ┘
+          │  │                │  └─Ior, Ia, Ib, Ith─────► lpf1_replica ─Ir─► cur_comparator ─┐
+          │  └─ Idc (class A) ─────────────────────────► core (p) input                     │
+          └──── Iq (class AB) ─► current_splitter ─Ip──► core (p) input                     │
+                                   ▲              └In──► core (n) input                     │
+ iin ─► mode_steering ─class AB────┘, class A ─────────► core (p) input                     │
+                                      │ code[5:0]                                   cmp     │
+ clk (32.768 kHz), rst_n, ab ─────────┴────────────► calibration (RTL) ◄──────────────────┘
+                                       code, step, cal_en, done, ab_en
 ```
 
 ## Blocks
@@ -30,10 +43,13 @@ Q = 0.707 from a device ratio.
 | lpf2_core | circuits/lpf2_core.spice, layout/lpf2_core.py | the filter, two integrators with C = 100 pF each, drawn by a klayout.db script; circuits/lpf2_core_placed.spice places it beside the junctions of its wells |
 | lpf1_replica | circuits/lpf1_replica.spice | first-order copy of the lossy integrator, stepped from 2 Ior to 8 Ior during calibration |
 | cur_comparator | circuits/cur_comparator.spice | compares the replica's output with Ith = 5 Ior at a clamped node |
-| dac6 | circuits/dac6.spice | 6-bit binary-weighted current DAC, its sum loop and cascoded pMOS fan-out, with a start detector that speeds the fan line up after power-up |
-| bias_mirror | circuits/bias_mirror.spice | cascoded pMOS mirror of iref for the DAC, Idc, the core's cascode bias and the pMOS cascode line of the core's I1 mirror, with a boost of the DAC reference until it is near its final level |
-| calibration | rtl/calibration.sv | the search, synthesised to sky130_fd_sc_hd by logic/synth.tcl |
-| analog top | circuits/annlogfilter_analog.spice | the five blocks wired, code pins exposed |
+| dac6 | circuits/dac6.spice | 6-bit binary-weighted current DAC, its sum loop and cascoded pMOS fan-out, with a start detector that speeds the fan line up after power-up; the second core's Io1 and Io2 are switched on with ab_en at the source side, and its self-cascoded 2·Io sinks stay on the shared sink line in both modes |
+| bias_mirror | circuits/bias_mirror.spice | cascoded pMOS mirror of iref for the DAC, Idc (off in class AB), Iq and the second core's cascode bias (on in class AB), the first core's cascode bias and the pMOS cascode line of the cores' I1 mirrors, with a boost of the DAC reference until it is near its final level |
+| current_splitter | circuits/current_splitter.spice | class AB: a weak-inversion translinear loop of the core's units that splits iin into Ip and In, and two cascoded pMOS mirrors that source them into the cores' input nodes |
+| output_mirror | circuits/output_mirror.spice | class AB: cascoded pMOS mirror that sources the second core's output into iout |
+| mode_steering | circuits/mode_steering.spice | steers iin to the first core in class A and to the splitter in class AB |
+| calibration | rtl/calibration.sv | the search, synthesised to sky130_fd_sc_hd by logic/synth.tcl; passes ab on as ab_en once done is high |
+| analog top | circuits/annlogfilter_analog.spice | the blocks wired, two instances of the placed core, code pins and ab_en exposed |
 | whole IP | circuits/annlogfilter.spice | analog top and the logic netlist |
 
 ## Ports
@@ -42,8 +58,9 @@ Q = 0.707 from a device ratio.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | in | 20 nA sunk by the user from the internal pMOS diode |
-| iin | in | signal current, up to ±5 nA (m = 0.5) around the internal Idc of 10 nA |
-| iout | out | Idc plus the filtered signal, into a next stage held at 0.4 to 1.2 V |
+| iin | in | signal current, up to ±5 nA (m = 0.5) around the internal Idc of 10 nA in class A, up to ±15 nA in class AB |
+| iout | out | class A: Idc plus the filtered signal sunk from the next stage; class AB: the filtered signal alone, sunk or sourced; the next stage is held at 0.4 to 1.2 V |
+| ab | in | 0 for class A, 1 for class AB; acts only while done is high, also with the clock stopped, and the output settles within 5 ms of a change |
 | clk, rst_n | in | 32.768 kHz clock and asynchronous reset; the clock may stop after done, not before |
 | done, code[5:0] | out | calibration finished (iout is valid from then on), and the code it chose |
 
@@ -138,7 +155,7 @@ tree and port buffers, so it does not match the Yosys netlist of logic/synth.tcl
 cell for cell, and the SPICE view of the logic still comes from
 scripts/verilog_to_spice.py.
 
-Four planted faults are [[fault]] entries of the configurations, each a patch
+Five planted faults are [[fault]] entries of the configurations, each a patch
 in tests/faults/ that CI applies to a copy:
 
 | fault | slip | caught by |
@@ -147,6 +164,7 @@ in tests/faults/ that CI applies to a copy:
 | replica_unit_short | one MIM unit left out of the replica, which moves the model's fc as well | function_typical (chain at tt) |
 | c2_unit_open | one C2 top plate left off x2 in the layout | LVS of the drawn core |
 | cmp_sense_inverted | the comparator's sense inverted in the search | logic_failures (logic testbench) |
+| output_mirror_double | the output mirror's copy drawn at twice the width of its diode, so class AB's output is no longer Iout_p − Iout_n | thd_ab (class AB at full scale, tt) |
 
 ## Using it
 
