@@ -155,3 +155,17 @@ model-thd:
 	signoff sim benches/model_thd.toml model_thd --corner tt --samples 0 --out $(THD_OUT)/runs > $(THD_OUT)/runs.log
 	$(PYTHON) scripts/thd_record.py table $(THD_RUN)
 	cp $(THD_RUN)/thd_vs_m.csv $(THD_OUT)/thd_vs_m.csv
+
+# class-AB branch gain difference and its parts, 100 samples each at tt, outside CI
+AB_OUT ?= /tmp/annlogfilter-ab-branches
+AB_BENCHES = ab_branches ab_splitter ab_mirror ab_cores
+
+.PHONY: ab-branches
+ab-branches:
+	mkdir -p $(AB_OUT)
+	{ git rev-parse --short HEAD; git status --short circuits benches; } > $(AB_OUT)/revision
+	for bench in $(AB_BENCHES); do \
+		signoff sim benches/blocks.toml $$bench --corner tt --samples 100 -j 2 \
+			--out $(AB_OUT)/$$bench > $(AB_OUT)/$$bench.log || exit 1; \
+	done
+	$(PYTHON) scripts/ab_branches_table.py $(AB_OUT) --write doc/mismatch.rst
