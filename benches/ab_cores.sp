@@ -35,10 +35,11 @@ vith_node ith 0 0.6
 visr_node isr 0 0.15
 
 * inputs, the branch currents from 10 Gohm bench sources
-iin_p 0 source_p dc 10n
+iin_p 0 drive dc 10n
+vdrive drive source_p 0
 rsource_p source_p 0 10g
 vin_p_meter source_p in_p 0
-iin_n 0 source_n dc 10n
+fin_n 0 source_n vdrive 1
 rsource_n source_n 0 10g
 vin_n_meter source_n in_n 0
 
@@ -51,17 +52,18 @@ vout_n_meter load_n out_n 0
 xcore_p vdd 0 in_p out_p b1 b2 x1 x2 vcas pcas lpf2_core_placed
 xcore_n vdd 0 in_n out_n b1_n b2_n x1_n x2_n vcas_n pcas lpf2_core_placed
 
-* Both inputs step together from 7.5 to 12.5 nA, the first and last points of the sweep.
+* Both inputs take 5, 10 and 20 nA, the branch currents of ab_branches, and each gain is a ratio
+* of second differences, so the cores' curvature counts as it does in the analog top.
 .control
 set num_threads=1
 save vin_p_meter#branch vin_n_meter#branch vout_p_meter#branch vout_n_meter#branch
-dc iin_p 7.5n 12.5n 5n iin_n 7.5n 12.5n 5n
+dc iin_p 5n 20n 2.5n
 let input_p = i(vin_p_meter)
 let input_n = i(vin_n_meter)
 let output_p = i(vout_p_meter)
 let output_n = i(vout_n_meter)
-let gain_core_p = (output_p[3] - output_p[0]) / (input_p[3] - input_p[0])
-let gain_core_n = (output_n[3] - output_n[0]) / (input_n[3] - input_n[0])
+let gain_core_p = (output_p[6] + output_p[0] - 2*output_p[2]) / (input_p[6] + input_p[0] - 2*input_p[2])
+let gain_core_n = (output_n[6] + output_n[0] - 2*output_n[2]) / (input_n[6] + input_n[0] - 2*input_n[2])
 let delta_cores_pct = 200 * (gain_core_p - gain_core_n) / (gain_core_p + gain_core_n)
 print gain_core_p gain_core_n delta_cores_pct
 .endc

@@ -1,4 +1,4 @@
-output_mirror: gain out/in for the second core's output from 5 to 20 nA
+output_mirror: gain out/in for the second core's output at 5, 10 and 20 nA
 
 vsupply vdd 0 {vdd}
 
@@ -17,17 +17,18 @@ vout_meter out load 0
 
 xdut vdd in out pcas output_mirror
 
-* The chord from 5 to 20 nA is what the second difference of the analog top's transfer sees.
+* The gain is a ratio of second differences at 5, 10 and 20 nA, the levels of the second core's
+* output in ab_branches.
 .control
 set num_threads=1
 save vin_meter#branch vout_meter#branch in
-dc isink 5n 20n 7.5n
+dc isink 5n 20n 2.5n
 let copy = i(vout_meter)
 let input = i(vin_meter)
-let gain_mirror = (copy[2] - copy[0]) / (input[2] - input[0])
-let ratio_rest = copy[1] / input[1]
+let gain_mirror = (copy[6] + copy[0] - 2*copy[2]) / (input[6] + input[0] - 2*input[2])
+let ratio_rest = copy[2] / input[2]
 let level = v(in)
-let in_rest_v = level[1]
+let in_rest_v = level[2]
 print gain_mirror ratio_rest in_rest_v
 .endc
 .end

@@ -24,8 +24,8 @@ voutn_meter load_n 0 0
 xdut vdd 0 iq in outp outn pcas current_splitter
 
 * In is read at the shift unit xfn, and Ip = iin + In by the current law at the input node.
-* The gains are chords over the full scale, which is what the second difference of the
-* analog top's transfer sees.
+* Each gain is a ratio of second differences over -15, 0 and +15 nA, as ab_branches takes
+* them, so the copies' curvature counts as it does in the analog top.
 .control
 set num_threads=1
 save @m.xdut.xfn.msky130_fd_pr__nfet_01v8[id] vin_meter#branch voutp_meter#branch voutn_meter#branch outp
@@ -34,8 +34,8 @@ let in_branch = @m.xdut.xfn.msky130_fd_pr__nfet_01v8[id]
 let ip_branch = i(vin_meter) + in_branch
 let copy_p = i(voutp_meter)
 let copy_n = i(voutn_meter)
-let gain_p = (copy_p[2] - copy_p[0]) / (ip_branch[2] - ip_branch[0])
-let gain_n = (copy_n[0] - copy_n[2]) / (in_branch[0] - in_branch[2])
+let gain_p = (copy_p[2] + copy_p[0] - 2*copy_p[1]) / (ip_branch[2] + ip_branch[0] - 2*ip_branch[1])
+let gain_n = (copy_n[2] + copy_n[0] - 2*copy_n[1]) / (in_branch[2] + in_branch[0] - 2*in_branch[1])
 let delta_copies_pct = 200 * (gain_p - gain_n) / (gain_p + gain_n)
 let iq_product_na = 1e9 * sqrt(ip_branch[1] * in_branch[1])
 let level = v(outp)
