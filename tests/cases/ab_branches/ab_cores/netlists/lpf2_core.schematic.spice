@@ -1,0 +1,1 @@
+* lpf2_core

@@ -158,6 +158,7 @@ runs stay outside CI, and their tables are written into doc/ by scripts:
 |---|---|---|
 | make mismatch | the whole chain, 100 fixed-seed samples at tt | doc/mismatch.rst |
 | make mismatch-split | 100 samples of each block alone at tt, and 1% sensitivities | doc/mismatch.rst |
+| make ab-branches | the class-AB branch gain difference of the analog top and of its parts (splitter copies, output mirror, the two cores), 100 fixed-seed samples each at tt | doc/mismatch.rst |
 | make crossings | each block's shortest testbench at the five corners and eight sf and fs crossings | doc/crossings.rst |
 | make layout-png | the picture of the drawn core | doc/lpf2_core_layout.png |
 | make model-records | the model's 10,000 mismatch draws, calibrated fc against iref, and output noise | doc/model.rst |
