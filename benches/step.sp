@@ -1,4 +1,4 @@
-* step: analog top at code 28, fast input step, overshoot of the output
+* step: analog top at code 28, fast input step, overshoot of the output in class A and in class AB
 .include ../circuits/annlogfilter_analog.spice
 
 vsup vsup 0 pwl 0 0 100u {vdd}
@@ -30,7 +30,10 @@ cload outm 0 1p
 vmout outm out 0
 
 xdut vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp ab_en annlogfilter_analog
-rab 0 ab_en 1k
+* ab_en follows the ramped supply in the class-AB run
+.param ab_level=0
+bab ab_drive 0 v = {ab_level}*v(hi)
+rab ab_drive ab_en 1k
 ccmp cmp 0 5f
 
 .control
@@ -39,5 +42,11 @@ tran 2u 16m
 let iout_a = i(vmout)
 linearize iout_a
 wrdata step.dat iout_a
+alterparam ab_level=1
+reset
+tran 2u 16m
+let iout_a = i(vmout)
+linearize iout_a
+wrdata step_ab.dat iout_a
 .endc
 .end

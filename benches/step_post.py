@@ -1,4 +1,4 @@
-"""Overshoot of the step bench."""
+"""Overshoot of the step bench, in class A and in class AB."""
 import os
 import sys
 
@@ -10,8 +10,11 @@ SETTLED_S = 14e-3
 
 
 def figures(folder):
-    t, iout = read_wrdata(os.path.join(folder, "step.dat"), 1)
-    return {"overshoot_pct": overshoot_percent(t, iout, STEP_S, SETTLED_S)}
+    result = {}
+    for record, name in (("step.dat", "overshoot_pct"), ("step_ab.dat", "overshoot_ab_pct")):
+        t, iout = read_wrdata(os.path.join(folder, record), 1)
+        result[name] = overshoot_percent(t, iout, STEP_S, SETTLED_S)
+    return result
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reading and hand calculation, and a second
 reading followed, then a third on the plan's mismatch, layout and model sections
-and a fourth on the first closed loop. Each finding below is a case that failed,
+and a fourth on the first closed loop. The class-AB mode got a review of its own
+(rows 26 to 30). Each finding below is a case that failed,
 what it would cost, what changed in the plan and the circuits, and the test or
 run that now covers it with the figure it gave. "Chain bench" figures come from
 the sign-off run of this revision, with the drawn core extracted and every other
@@ -263,3 +264,57 @@ been made yet, and the list of open items says why.
        the failure notes).
      - Model bench: the chain's code at four corners and one code below it at
        cold_lowcap, model_fc 0.14 to 1.19%.
+   * - 26
+     - The core's input diode carries Iin + I1 − Iout, not Iin, and I1 − Iout is
+       τ2·dIout/dt. With Iq = 5 nA and ±15 nA peak, In dips to 1.5 nA and the
+       diode's least current falls to -1.9 nA at 250 Hz, which pulls the input
+       node to ground and turns the shift unit off for about 0.4 ms.
+     - blocks the class-AB full scale
+     - Iq = 10 nA in each branch, which leaves at least 1.5 nA in the diode at
+       ±15 nA up to 350 Hz. Full scale is ±15 nA up to 250 Hz.
+     - thd_ab bench at tt, 15 nA peak: THD_AB_50 at 50 Hz and THD_AB_250 at
+       250 Hz (RUN_AB).
+   * - 27
+     - The I1 mirror's pole and the input node's pole add to τ1 and scale with
+       the state current. At Iq = 5 nA one code would put class AB 1.5 to 2.4%
+       below class A.
+     - blocks fc_ab at 3σ
+     - Each core rests at the class-A state currents, because Iq is a copy of
+       Idc in device and switch, so the poles and the calibration are the same
+       in both modes.
+     - Chain bench: FC_AB_ROW
+   * - 28
+     - Switching the second core's sink gates onto the shared sink line would
+       pull every sink to a fifth of its current for 0.1 ms, and a trial during
+       that time clears a bit wrongly (fc 16 to 21% low with done asserted).
+     - blocks fc whenever ab moves during calibration
+     - The second core's sinks stay on the line in both modes, and only its Io1
+       and Io2 are switched, at the source side. The logic holds ab_en low from
+       reset until done, so the IP always calibrates in class A.
+     - Logic bench: four searches with ab raised or toggled before done, every
+       decision and ab_en as required (ab_cases 4, failures 0). Decisions bench
+       with ab held high through the search: 0 wrong trials at DEC_CORNERS.
+       Chain bench: SETTLE_ROW.
+   * - 29
+     - CI already took 25 to 32 minutes on 8 cores, with the idle bench riding
+       its 12 ms calibration with the kit-cell logic, and the class-AB segment
+       adds to each chain run.
+     - costs CI time
+     - The idle bench is a command bench that takes the logic's leakage from a
+       short run of the kit-cell copy alone. The class-AB rows come from the
+       chain runs, extended by 26 ms, and from short benches. The model bench
+       stops its chain run at the end of the class-A window.
+     - CI_ROW
+   * - 30
+     - The ten class-A samples span 4.9% of passband gain, so one core's gain σ
+       is about 1.6% and the two branches' difference Δ about 7% at 3σ, which
+       gives 0.58% of second harmonic at full scale in class AB.
+     - costs margin
+     - The budget takes Δ from the measured gain spread. The splitter's copy of
+       Ip repeats the input diode and its cascode, so it sits at exactly the
+       diode's drain voltage (see the failure notes), and every copy device is
+       1,600 or 2,000 um2.
+     - make ab-branches, 100 samples at tt on the schematic: Δ σ 1.67%, 5.00%
+       at 3σ, so 0.42% of second harmonic, with the cores' DC gains 87% of the
+       variance (doc/mismatch.rst). The 100-sample record of class-AB THD itself
+       has not been run.

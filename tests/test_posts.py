@@ -99,11 +99,25 @@ def test_decisions_post_reads_a_clean_search(tmp_path):
     assert figures(run_post("decisions", tmp_path)) == {"final_code": 45, "decision_errors": 0}
 
 
-def test_step_post_reads_butterworth_overshoot(tmp_path):
+def step_records(folder):
     t = np.arange(0, 20e-3, 5e-6)
     _, y, _ = signal.lsim(section(), 1e-9 * (t >= 8e-3), t)
-    write_wrdata(tmp_path / "step.dat", t, 10e-9 + y)
-    assert figures(run_post("step", tmp_path))["overshoot_pct"] == pytest.approx(4.32, abs=0.05)
+    write_wrdata(folder / "step.dat", t, 10e-9 + y)
+    _, y_ab, _ = signal.lsim(section(q=1.0), -1e-9 * (t >= 8e-3), t)
+    write_wrdata(folder / "step_ab.dat", t, y_ab)
+
+
+def test_step_post_reads_the_overshoot_of_each_mode(tmp_path):
+    step_records(tmp_path)
+    result = figures(run_post("step", tmp_path))
+    assert result["overshoot_pct"] == pytest.approx(4.32, abs=0.05)
+    assert result["overshoot_ab_pct"] == pytest.approx(16.3, abs=0.1)
+
+
+def test_step_post_without_the_class_ab_record_fails(tmp_path):
+    step_records(tmp_path)
+    (tmp_path / "step_ab.dat").unlink()
+    assert_fails(run_post("step", tmp_path))
 
 
 def test_thd_post_reads_a_known_harmonic(tmp_path):
