@@ -52,7 +52,7 @@ xlogic vdd 0 clk rst_n cmp ab code5 code4 code3 code2 code1 code0 step cal_en do
 .control
 set num_threads=1
 save v(rst_n) v(done) i(vsup)
-tran 5u $&t_stop 0 5u
+tran 5u $&t_stop 0 20u
 meas tran t_release when v(rst_n)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 let cal_time_ms = (t_done - t_release)*1e3

@@ -21,7 +21,7 @@ vab ab_source 0 0
 .control
 set num_threads=1
 save v(rst_n) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vmin) i(vmout)
-tran 5u 56.5m 0 5u
+tran 5u 56.5m 0 20u
 meas tran t_release when v(rst_n)=0.9 rise=2
 meas tran t_done when v(done)=0.9 rise=2
 let cal_time_ms = (t_done - t_release)*1e3
