@@ -69,6 +69,12 @@ Pins
    * - rst_n
      - input
      - asynchronous reset, active low; its release starts a calibration
+   * - ab
+     - input
+     - class AB when high, acted on only once done is asserted; every figure
+       on this page is for class A, which is the mode with ab low, and the
+       class-AB figures are in the README's results until this page gains
+       them
    * - done
      - output
      - asserted when the calibration has finished

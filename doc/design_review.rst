@@ -272,8 +272,8 @@ been made yet, and the list of open items says why.
      - blocks the class-AB full scale
      - Iq = 10 nA in each branch, which leaves at least 1.5 nA in the diode at
        ±15 nA up to 350 Hz. Full scale is ±15 nA up to 250 Hz.
-     - thd_ab bench at tt, 15 nA peak: THD_AB_50 at 50 Hz and THD_AB_250 at
-       250 Hz (RUN_AB).
+     - thd_ab bench at tt, 15 nA peak, in the CI run of d161b08 with the
+       extracted cores: 0.25% at 50 Hz and 0.72% at 250 Hz.
    * - 27
      - The I1 mirror's pole and the input node's pole add to τ1 and scale with
        the state current. At Iq = 5 nA one code would put class AB 1.5 to 2.4%
@@ -282,7 +282,9 @@ been made yet, and the list of open items says why.
      - Each core rests at the class-A state currents, because Iq is a copy of
        Idc in device and switch, so the poles and the calibration are the same
        in both modes.
-     - Chain bench: FC_AB_ROW
+     - Chain bench in the CI run of d161b08: fc_ab 247.5 to 250.4 Hz against
+       fc 246.7 to 251.0 Hz at the five corners, and 244.2 to 256.4 Hz against
+       243.0 to 258.6 Hz over the ten samples, from the same code in each run.
    * - 28
      - Switching the second core's sink gates onto the shared sink line would
        pull every sink to a fifth of its current for 0.1 ms, and a trial during
@@ -293,8 +295,10 @@ been made yet, and the list of open items says why.
        reset until done, so the IP always calibrates in class A.
      - Logic bench: four searches with ab raised or toggled before done, every
        decision and ab_en as required (ab_cases 4, failures 0). Decisions bench
-       with ab held high through the search: 0 wrong trials at DEC_CORNERS.
-       Chain bench: SETTLE_ROW.
+       with ab held high through the search: 0 wrong trials at the five
+       corners. Chain bench: the output settles 3.5 to 4.0 ms after ab rises
+       (the project's row mode_change_settle, 5 ms), both in the CI run of
+       d161b08.
    * - 29
      - CI already took 25 to 32 minutes on 8 cores, with the idle bench riding
        its 12 ms calibration with the kit-cell logic, and the class-AB segment
@@ -304,7 +308,9 @@ been made yet, and the list of open items says why.
        short run of the kit-cell copy alone. The class-AB rows come from the
        chain runs, extended by 26 ms, and from short benches. The model bench
        stops its chain run at the end of the class-A window.
-     - CI_ROW
+     - .ci/run on a clean clone: 35 min 22 s and 202 minutes of CPU on ed97a2f,
+       then 29 min 31 s and 171 minutes on d161b08, where the chain, recal
+       and idle decks take steps of up to 20 us.
    * - 30
      - The ten class-A samples span 4.9% of passband gain, so one core's gain σ
        is about 1.6% and the two branches' difference Δ about 7% at 3σ, which

@@ -71,47 +71,59 @@ A reset after done starts a fresh calibration.
 
 ## Results
 
-The extracted column is the CI run of `.ci/run` on a clean clone of commit
-ec80c50, in which the chain and every bench that includes the core simulate the
-drawn core as Magic extracts it (signoff/annlogfilter.toml gives lpf2_core its
-layout), with every other block as schematic. The schematic column is
-`signoff sim signoff/annlogfilter.toml` with every bench and `--schematic` on
-commit 0f2d88a, whose circuits differ from this revision only in comments; it
-was not run again. The five corners are tt, slow_cold, fast_hot, cold_lowcap and
-hot_highcap, and the mismatch run is ten fixed-seed samples at tt. The search's
-target was set on the extracted core, so the schematic lands about 2% higher:
-extraction adds about 2 pF of wiring and well overlap to each capacitor node
-that the schematic core no longer carries.
+Every figure in this table comes from one CI run of `.ci/run` on a clean clone
+of commit d161b08, with an empty home folder on 8 cores. The chain and every bench
+that includes the core simulate both instances of the drawn core as Magic
+extracts it (signoff/annlogfilter.toml gives lpf2_core its layout), and every
+other block as schematic. The five corners are tt, slow_cold, fast_hot,
+cold_lowcap and hot_highcap, and the mismatch rows are ten fixed-seed samples at
+tt. The class-A and class-AB figures of a corner come from the same chain run,
+which calibrates in class A, measures four tones, raises ab and measures them
+again. A schematic-only sign-off of this revision was not run, and the schematic
+figures of earlier revisions no longer apply, because the DAC's sinks and the
+search's target have changed since.
 
-| row | limit | extracted core | schematic | bench, corners |
+| row | limit | class A | class AB | bench, corners |
 |---|---|---|---|---|
-| corner frequency after calibration | 237.5 to 262.5 Hz | 247.8 to 251.1 Hz (tt 250.5 Hz, codes 20 to 53) | 252.9 to 256.5 Hz (tt 255.4 Hz, the same codes) | chain, five corners |
-| corner frequency, mismatch | 237.5 to 262.5 Hz | 242.5 to 252.8 Hz | 248.2 to 257.8 Hz | chain, ten samples at tt |
-| corner frequency after a recalibration | 237.5 to 262.5 Hz | 247.8 to 251.1 Hz, the same code as the first search at every corner | 252.9 to 256.5 Hz, the same codes | recal, five corners |
-| Q | 0.6364 to 0.7778 | 0.708 to 0.723 (ten samples 0.713 to 0.722) | 0.708 to 0.723 | chain, five corners |
-| passband gain | -1 to +1 dB | -0.29 to -0.19 dB (ten samples -0.39 to +0.03 dB) | -0.29 to -0.18 dB | chain, five corners |
-| calibration time | 12 ms | 10.05 ms | 10.05 ms | chain, five corners |
-| THD, 50 Hz, m = 0.5 | 1% | 0.65% | 0.64% | thd, tt |
-| dynamic range | 48 dB | 54.9 dB (noise from .noise, 0.5 to 250 Hz) | 55.3 dB, from a sweep that stopped at 223 Hz (see the failure notes) | noise, tt |
-| supply current after calibration | 1 uA | 0.236 uA (logic leakage from a kit-cell copy held in reset) | 0.236 uA | idle, tt |
-| step overshoot | 10% | 4.5 to 4.9% | 4.5 to 4.9% | step, five corners |
-| DAC span below and above code 28 | 35% each | 37.1% and 46.4% at least | the same (no core in the bench) | dac, five corners |
-| DAC one-LSB overshoot | 10% | 0.09 to 0.66% | the same | dac, five corners |
-| comparator clamp overshoot | 10% | 0.48 to 0.84% | the same | comparator, five corners |
-| logic testbench | 0 failures, 64 cases, 0 unknowns after reset | 0, 64, 0 | the same | logic (Icarus, RTL and gate netlist) |
-| search decisions in ngspice | 0 wrong trials | 0 | 0 | decisions, five corners |
-| replica start-up | 2.19 ms (half the wait) | 1.77 to 1.99 ms | 1.78 to 1.99 ms | startup, five corners |
-| core Q, drawn core alone | 0.6364 to 0.7778 | 0.707 to 0.714 | 0.706 to 0.712 | core_ac in signoff/lpf2_core.toml, five corners |
+| corner frequency after calibration | 237.5 to 262.5 Hz | 246.7 to 251.0 Hz (tt 250.3 Hz, codes 20 to 53) | 247.5 to 250.4 Hz (tt 250.2 Hz) | chain, five corners |
+| corner frequency, mismatch | 237.5 to 262.5 Hz | 243.0 to 258.6 Hz (codes 29 to 36) | 244.2 to 256.4 Hz | chain, ten samples at tt |
+| corner frequency after a recalibration | 237.5 to 262.5 Hz | 248.0 to 251.0 Hz, the same code as the first search at every corner | | recal, five corners |
+| Q | 0.6364 to 0.7778 | 0.713 to 0.730 | 0.713 to 0.731 | chain, five corners |
+| passband gain | -1 to +1 dB | -0.16 to -0.09 dB | -0.22 to -0.09 dB | chain, five corners |
+| calibration time | 12 ms | 10.05 ms, always in class A | | chain, five corners |
+| THD at 50 Hz, m = 0.5 in class A, 15 nA peak in class AB | 1% | 0.54% (h2 0.53%, h3 0.11%) | 0.25% (h2 0.06%, h3 0.24%) | thd and thd_ab, tt |
+| THD at 250 Hz, 15 nA peak | none | | 0.72% (h2 0.63%, h3 0.34%) | thd_ab, tt |
+| dynamic range, noise from .noise, 0.5 to 250 Hz | 48 dB (class AB: 60 dB, stretch) | 54.9 dB (6.26 pA rms) | 62.8 dB (7.64 pA rms at rest) | noise and noise_ab, tt |
+| supply current after calibration, clock stopped | 1 uA | 0.237 uA (logic leakage 1.3 nA from the kit-cell copy held in reset) | 0.364 uA | idle, tt |
+| step overshoot | 10% | 3.4 to 5.1% | 4.8 to 5.0% (the project's row stability_ab) | step, five corners |
+| output settling after ab rises, within 0.15 nA | 5 ms (the project's own row) | | 3.5 to 4.0 ms | chain, five corners |
+| DAC span below and above code 28 | 35% each | 37.1% and 46.4% at least | | dac, five corners |
+| DAC one-LSB overshoot | 10% | 0.01 to 0.34% | | dac, five corners |
+| comparator clamp overshoot | 10% | 0.48 to 0.84% | | comparator, five corners |
+| logic testbench | 0 failures, 64 cases, 0 unknowns after reset | 0, 64, 0, with 4 searches in which ab rises or toggles before done | | logic (Icarus, RTL and gate netlist) |
+| search decisions in ngspice, ab held high | 0 wrong trials | 0 | | decisions, five corners |
+| replica start-up | 2.19 ms (half the wait) | 1.75 to 2.00 ms | | startup, five corners |
+| core Q, drawn core alone | 0.6364 to 0.7778 | 0.707 to 0.714 | | core_ac in signoff/lpf2_core.toml, five corners |
 | leakage into x1 and x2 at 70 C, drawn core | 8 pA (the project's own row) | 0.8 to 1.7 pA | | core_leakage in signoff/lpf2_core.toml, five corners |
-| model against transistors | 3% | 0.14 to 1.19% (model 248.2 to 251.0 Hz, chain 247.8 to 251.1 Hz, the same code but at cold_lowcap, 19 against 20) | | model, five corners |
-| logic flow: worst setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 4.30 ns (slow), 0.15 ns (fast), 0 | | flow (the kit's OpenROAD flow, slow and fast Liberty, 5% derate) |
+| model against transistors | 3% | 0.33 to 0.86% (model 248.8 to 251.9 Hz at the chain's code at every corner) | | model, five corners |
+| logic flow: worst setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 4.30 ns (slow), 0.14 ns (fast), 0 | | flow (the kit's OpenROAD flow, slow and fast Liberty, 5% derate) |
 
 The drawn core passes the kit's KLayout DRC and Magic's rules with no error and
 matches its schematic in LVS (signoff/lpf2_core.toml, SIGNOFF PASS in the same CI
-run). It measures 927 by 198 um. The 100-sample mismatch run of the whole chain
-with the extracted core gives σ = 1.69% of fc (240.2 to 261.9 Hz, every sample
-inside the limits), twice the 0.8% we aim at; doc/mismatch.rst gives the run and
-the split of that σ by block.
+run). It measures 927 by 198 um, and the class-AB mode places it twice. The
+100-sample mismatch run of the whole chain with the extracted core gave σ = 1.69%
+of fc (240.2 to 261.9 Hz, every sample inside the limits) on an earlier revision,
+before the class-AB mode and the self-cascoded sinks, and has not been run again.
+doc/mismatch.rst gives that run, the split of its σ by block, and the 100-sample
+record of the class-AB branch gain difference.
+
+Class A's distortion is almost all second harmonic. On commit 31c1e03 the thd
+bench gave 0.647% at tt (h2 0.638%, h3 0.105%). The largest single part was the
+2·Io sinks at their VDS of 0.13 to 0.2 V on x1 and x2, which made the integrators'
+loss follow the logarithm of the state, so every sink is now a self-cascode. The
+CI run above gives 0.544% (h2 0.534%, h3 0.105%). Most of what is left comes from devices
+inside the drawn core (doc/failures.rst). In class AB a core's second harmonic
+becomes third, and the thd_ab bench gives 0.250% at 50 Hz (h2 0.057%, h3 0.243%) and 0.720% at 250 Hz (h2 0.633%, h3 0.340%), at 15 nA peak.
 
 The calibration logic runs in the chain, recal, idle and decisions benches as
 the synthesised gate netlist in Icarus through ngspice's d_cosim, with a kit
@@ -123,17 +135,17 @@ in Icarus, then idle with the clock stopped. The second is a kit-cell copy of th
 logic alone, held in reset for 0.3 ms, whose leakage stands in for the logic's
 after calibration. The bench prints both currents and their sum.
 
-`.ci/run` on a clean clone, on 8 cores with an empty home folder, took 31.1
-minutes and 159 minutes of CPU on commit cc24304, 31.6 minutes and 141 minutes
-of CPU on ec80c50, and 25 min 16 s and 128 minutes of CPU on 31c1e03, against
-the 30 minutes we aim at. signoff starts the fifteen chain runs first. In those
-runs the idle bench still carried the kit-cell logic through the whole
-calibration, and as the longest single run it ended the rows. One chain run at
-tt with the extracted core took 4.8 minutes and 285 s of CPU, and the idle bench
-as it is now took 5.2 minutes and 313 s of CPU (both `signoff sim` at tt, one
-bench at a time on a machine shared with other jobs, commits fa9dda7 and
-f4b43e1). The model bench adds a chain
-run at each corner, and the faults run after the rows.
+`.ci/run` on a clean clone, on 8 cores with an empty home folder, took 29 min 31 s and 171 minutes of CPU on commit
+d161b08, against the 30 minutes we aim at. The first run with the class-AB mode,
+on ed97a2f with the chain stepping at 5 us at most, took 35 min 22 s and 202
+minutes of CPU. Runs before the class-AB mode took 31.1 minutes and 159 minutes
+of CPU on cc24304, 31.6 minutes and 141 minutes on ec80c50, and 25 min 16 s and
+128 minutes on 31c1e03, when the idle bench still carried the kit-cell logic
+through the whole calibration. One chain run at tt, class AB included, took
+294 s of CPU and 4.9 minutes (`/usr/bin/time signoff sim ... chain --corner tt
+--samples 0`, with the deck of d161b08, on a machine shared with other jobs). signoff
+starts the fifteen chain runs first, the model bench adds a class-A chain run
+at each corner, and the faults run after the rows.
 
 ![drawn core](doc/lpf2_core_layout.png)
 
@@ -145,7 +157,10 @@ comparator's delay, the six-trial search and the core's state-space response.
 Its parameters come from short block runs at each corner, and the model bench
 runs them and the whole chain at the same corner, so the row model_fc holds the
 model within 3% of the transistors. doc/model.rst explains it and keeps its long
-records, and model/large_signal.py adds the core's distortion.
+records, and model/large_signal.py adds the core's distortion. The model covers
+class A only, and its chain run stops at the end of the class-A window. Its
+class-AB path, and the records of class-AB distortion over mismatch and
+amplitude, are not built yet.
 
 The flow bench (benches/flow_bench.py) takes rtl/calibration.sv through the
 kit's stock OpenROAD flow with the configuration in logic/flow/, and times the
@@ -173,12 +188,13 @@ Two commands set up and run everything from a clone:
     make sim     # the whole chain at typical, through signoff
     make test    # unit tests of the logic, the converter and the measurements
 
-`make sim` runs one chain at tt, which took 4.8 minutes and 285 s of CPU on
-commit fa9dda7. `make sim-mismatch` runs the chain's ten mismatch samples at
-tt, the row fc_mismatch, and signoff runs the chain at tt beside them. Run with
--j 2 in place of the target's job for every core, on a machine shared with
-other jobs, those eleven runs took 26 minutes and 48 minutes of CPU on the same
-commit (fc 242.5 to 252.8 Hz over the samples).
+`make sim` runs one chain at tt, class A and then class AB, which took 4.9
+minutes and 294 s of CPU with the deck of commit d161b08. `make sim-mismatch` runs the
+chain's ten mismatch samples at tt, the rows fc_mismatch and fc_ab_mismatch, and
+signoff runs the chain at tt beside them. Before the class-AB mode and with the
+chain stepping at 5 us at most, those eleven runs took 26 minutes and 48 minutes
+of CPU with -j 2 on a machine shared with other jobs (commit fa9dda7). They
+have not been timed alone since.
 
 `make check` runs what CI runs: the logic and layout build, the unit tests, the
 whole sign-off of both configurations (signoff/lpf2_core.toml for the drawn
