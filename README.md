@@ -81,7 +81,13 @@ tt. The class-A and class-AB figures of a corner come from the same chain run,
 which calibrates in class A, measures four tones, raises ab and measures them
 again. A schematic-only sign-off of this revision was not run, and the schematic
 figures of earlier revisions no longer apply, because the DAC's sinks and the
-search's target have changed since.
+search's target have changed since. Six benches were run at tt with
+`--schematic` on d161b08 instead. The chain gave 255.2 Hz in class A and 255.0 Hz
+in class AB at code 33 (Q 0.724 and 0.725, gain -0.10 and -0.11 dB, settling
+3.5 ms), because the search's target was set on the extracted core and extraction
+adds about 2 pF of wiring and well overlap to each capacitor node. thd gave 0.53%,
+thd_ab 0.25% at 50 Hz and 0.72% at 250 Hz, noise 54.9 dB, noise_ab 62.7 dB, and
+step 5.1% and 5.0%.
 
 | row | limit | class A | class AB | bench, corners |
 |---|---|---|---|---|
