@@ -37,12 +37,22 @@ def phasors(t, x, freqs, start, stop, tone_start):
     t, x = _check(t, x)
     if start - tone_start < LEAD_IN_S - 1e-9:
         raise MeasurementError(f"tones start {1e3*(start - tone_start):.2f} ms before the window, {1e3*LEAD_IN_S:g} ms needed")
-    tw, xw = _window(t, x, start, stop)
-    columns = [np.ones_like(tw)]
-    for f in freqs:
-        columns += [np.cos(2 * np.pi * f * tw), np.sin(2 * np.pi * f * tw)]
-    coef, *_ = np.linalg.lstsq(np.column_stack(columns), xw, rcond=None)
+    coef = _tone_fit(t, x, freqs, start, stop)
     return np.array([coef[1 + 2 * k] - 1j * coef[2 + 2 * k] for k in range(len(freqs))])
+
+
+def _tones(t, freqs):
+    columns = [np.ones_like(t)]
+    for f in freqs:
+        columns += [np.cos(2 * np.pi * f * t), np.sin(2 * np.pi * f * t)]
+    return np.column_stack(columns)
+
+
+def _tone_fit(t, x, freqs, start, stop):
+    """Least-squares DC term and cosine and sine of each tone over [start, stop]."""
+    tw, xw = _window(t, x, start, stop)
+    coef, *_ = np.linalg.lstsq(_tones(tw, freqs), xw, rcond=None)
+    return coef
 
 
 def lowpass_magnitude(f, gain, f0, q):
@@ -92,16 +102,10 @@ def settle_time(t, x, change, freqs, start, stop, band):
     t, x = _check(t, x)
     if not change < start:
         raise MeasurementError("the change must come before the window")
-    tw, xw = _window(t, x, start, stop)
-    columns = [np.ones_like(tw)]
-    for f in freqs:
-        columns += [np.cos(2 * np.pi * f * tw), np.sin(2 * np.pi * f * tw)]
-    coef, *_ = np.linalg.lstsq(np.column_stack(columns), xw, rcond=None)
+    coef = _tone_fit(t, x, freqs, start, stop)
     after = (t >= change) & (t <= stop)
     ta = t[after]
-    steady = np.full_like(ta, coef[0])
-    for k, f in enumerate(freqs):
-        steady += coef[1 + 2 * k] * np.cos(2 * np.pi * f * ta) + coef[2 + 2 * k] * np.sin(2 * np.pi * f * ta)
+    steady = _tones(ta, freqs) @ coef
     outside = np.nonzero(np.abs(x[after] - steady) > band)[0]
     if outside.size == 0:
         return 0.0
@@ -122,6 +126,13 @@ def harmonics_percent(t, x, f, start, stop, tone_start, harmonics=9):
 def thd_percent(t, x, f, start, stop, tone_start, harmonics=9):
     """Total harmonic distortion of a tone, harmonics 2 to harmonics + 1."""
     return float(np.sqrt(np.sum(harmonics_percent(t, x, f, start, stop, tone_start, harmonics) ** 2)))
+
+
+def distortion(t, x, f, start, stop, tone_start):
+    """THD with the second and third harmonics, each in percent of the fundamental."""
+    harmonics = harmonics_percent(t, x, f, start, stop, tone_start)
+    return {"thd_pct": float(np.sqrt(np.sum(harmonics ** 2))), "h2_pct": float(harmonics[0]),
+            "h3_pct": float(harmonics[1])}
 
 
 def overshoot_percent(t, y, step_time, settle_start):

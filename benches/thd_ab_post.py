@@ -2,10 +2,8 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import harmonics_percent, read_wrdata, run_post
+from measure import distortion, read_wrdata, run_post
 
 TONE_START_S = 0.0
 WINDOW_S = (20e-3, 80e-3)
@@ -15,10 +13,8 @@ def figures(folder):
     result = {}
     for tone_hz, suffix in ((50, ""), (250, "_250")):
         t, _, iout = read_wrdata(os.path.join(folder, f"thd_ab_{tone_hz}.dat"), 2)
-        harmonics = harmonics_percent(t, iout, tone_hz, *WINDOW_S, TONE_START_S)
-        result[f"thd{suffix}_pct"] = float(np.sqrt(np.sum(harmonics ** 2)))
-        result[f"h2{suffix}_pct"] = float(harmonics[0])
-        result[f"h3{suffix}_pct"] = float(harmonics[1])
+        for name, value in distortion(t, iout, tone_hz, *WINDOW_S, TONE_START_S).items():
+            result[name.replace("_pct", f"{suffix}_pct")] = value
     return result
 
 
