@@ -27,7 +27,9 @@ def run_log(folder, bench, number):
 
 def replace_in_log(folder, bench, number, old, new):
     log = run_log(folder, bench, number)
-    log.write_text(log.read_text().replace(old, new))
+    text = log.read_text()
+    assert old in text, f"{old!r} is not in {log}"
+    log.write_text(text.replace(old, new))
 
 
 # two samples a bench: copies +1.5 and -0.5 %, mirror gains 1.02 and 1.00, cores +2 and -2 %
@@ -90,27 +92,16 @@ def test_missing_bench(runs):
         ab_branches_table.record(runs)
 
 
-def test_missing_figure(runs):
-    replace_in_log(runs, "ab_splitter", 1, "delta_copies_pct", "delta_copies")
-    with pytest.raises(SplitError, match="delta_copies_pct"):
-        ab_branches_table.record(runs)
-
-
-def test_garbled_figure(runs):
-    replace_in_log(runs, "ab_branches", 2, "delta_pct = -1.0000000000e+00", "delta_pct = -1.0e+0O")
-    with pytest.raises(SplitError, match="not a number"):
-        ab_branches_table.record(runs)
-
-
-def test_nan_figure(runs):
-    replace_in_log(runs, "ab_cores", 1, "gain_core_p = 9.8000000000e-01", "gain_core_p = nan")
-    with pytest.raises(SplitError):
-        ab_branches_table.record(runs)
-
-
-def test_negative_gain(runs):
-    replace_in_log(runs, "ab_mirror", 1, "gain_mirror = 1.02", "gain_mirror = -1.02")
-    with pytest.raises(SplitError, match="not positive"):
+# a figure renamed, garbled, not a number or of the wrong sign in one sample's log
+@pytest.mark.parametrize("bench, sample, old, new, message", [
+    ("ab_splitter", 1, "delta_copies_pct", "delta_copies", "delta_copies_pct"),
+    ("ab_branches", 2, "delta_pct = -1.0000000000e+00", "delta_pct = -1.0e+0O", "not a number"),
+    ("ab_cores", 1, "gain_core_p = 9.8000000000e-01", "gain_core_p = nan", None),
+    ("ab_mirror", 1, "gain_mirror = 1.02", "gain_mirror = -1.02", "not positive"),
+])
+def test_bad_figure(runs, bench, sample, old, new, message):
+    replace_in_log(runs, bench, sample, old, new)
+    with pytest.raises(SplitError, match=message):
         ab_branches_table.record(runs)
 
 
