@@ -141,8 +141,13 @@ in Icarus, then idle with the clock stopped. The second is a kit-cell copy of th
 logic alone, held in reset for 0.3 ms, whose leakage stands in for the logic's
 after calibration. The bench prints both currents and their sum.
 
-`.ci/run` on a clean clone, on 8 cores with an empty home folder, took 29 min 31 s and 171 minutes of CPU on commit
-d161b08, against the 30 minutes we aim at. The first run with the class-AB mode,
+`.ci/run` on a clean clone, on 8 cores with an empty home folder, took 29 min 31 s
+and 171 minutes of CPU on commit d161b08, 29 min 36 s and 166 minutes on f5cc19e,
+and 31 min 4 s and 169 minutes on 6906f0a, whose benches give the same figures,
+against the 30 minutes we aim at. The last 4 to 6.5 minutes are the planted
+faults, of which replica_unit_short runs a whole chain at tt. A 50 us step limit
+in the chain took 328 s of CPU against 294 s at 20 us and moved the settling
+figure from 3.46 to 4.65 ms, so the limit stays at 20 us. The first run with the class-AB mode,
 on ed97a2f with the chain stepping at 5 us at most, took 35 min 22 s and 202
 minutes of CPU. Runs before the class-AB mode took 31.1 minutes and 159 minutes
 of CPU on cc24304, 31.6 minutes and 141 minutes on ec80c50, and 25 min 16 s and
