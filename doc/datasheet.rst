@@ -4,11 +4,12 @@ annlogfilter datasheet
 annlogfilter is a second-order log-domain Butterworth low-pass filter for the
 analog front end of an ECG or biopotential chip on SKY130. It takes a signal
 current around an internal bias and gives out the filtered current, with its
-corner at 250 Hz within 5% over process, supply, temperature and mismatch. The
-corner is set by bias currents rather than resistors, and a replica of the
+corner at 250 Hz within 5% at each corner of process, supply and temperature.
+The corner is set by bias currents rather than resistors, and a replica of the
 filter's lossy integrator, stepped at power-up and timed against the clock by a
 successive-approximation search, sets those currents. The whole IP draws about
-0.24 µA after calibration.
+0.24 µA after calibration. Device mismatch is not held inside 5% in the same
+way. It can take a part outside 5%, at tt and at the corners (see Mismatch).
 
 Every figure on this page names the run that made it and says whether it comes
 from the extracted layout of the filter core, from the schematic or from the
@@ -61,7 +62,8 @@ Pins
    * - iout
      - output
      - Idc plus the filtered signal, into a next stage held at 0.4 to 1.2 V,
-       valid once done is asserted
+       valid once the spike and the settling that follow done have passed
+       (see Calibration)
    * - clk
      - input
      - 32.768 kHz calibration clock, which may stop once done is asserted
@@ -262,7 +264,8 @@ Runs:
   testbenches at the five corners, with the drawn core extracted.
 * (B) The CI run of commit ec80c50, on a clean clone.
 * (C) ``make mismatch`` at commit 50238aa, recorded in the Mismatch split
-  document. Since then only the core's trim diodes have grown (300 to 400 µm²).
+  document. That run predates the class-AB mode and the self-cascoded sinks,
+  and it has not been run again since.
 * (D) ``make model-records`` at commit 3612d84, recorded in the Behavioural
   model document.
 * (E) ``make model-thd`` at commit 3612d84, the large-signal model beside the
@@ -319,7 +322,8 @@ because Io is then too large. A reset after done starts a fresh calibration, and
 the second search finds the same code at every corner (recal testbench in the
 CI run).
 
-iout is valid once done is asserted. During the wait it rises from zero to Idc
+iout is valid once the spike and the settling that follow done have passed.
+During the wait it rises from zero to Idc
 as the bias paths and the core start, and during the trials the replica's steps
 disturb the currents that the core shares with it through the DAC. In the chain
 at tt (run G), read on its 5 µs grid from the release of rst_n to done, iout
@@ -327,10 +331,12 @@ at tt (run G), read on its 5 µs grid from the release of rst_n to done, iout
 bench's 1 pF source, spans -48 to +29 nA. These are spikes one or two
 samples wide at the rising and falling edges of step in the last three trials,
 so narrower peaks may be higher than the grid shows. done itself brings a spike
-of ±3.2 nA on iout and 3.8 nA at iin, and over the next 0.33 ms, until the
-chain's tones start, iout moves between 8.5 and 10.7 nA. A next stage must
-therefore ignore iout until done is asserted, and the signal source at iin must
-tolerate those currents during calibration.
+on iout and at iin that is also narrower than the grid, so its height is not
+given here. Over the next 0.33 ms, until the chain's tones start, iout moves
+between 8.5 and 10.7 nA, and it is still settling when the tones start. A next
+stage must therefore ignore iout until the spike and the settling that follow
+done have passed, and the signal source at iin must tolerate those currents
+during calibration.
 
 The clock must run until done. If it stops earlier, the logic holds its state,
 so cal_en stays high, the replica path and the comparator stay on, and the code
@@ -399,8 +405,12 @@ with the extracted core (run C) beside 10,000 draws of the model (run D), whose
 parameters are spread by the σ of each block's own 100-sample run. Both are
 centred near 249.8 Hz. The model's σ of 1.51% lies inside the 95% interval of
 the chain's 1.69% (1.48 to 1.96% for 100 samples). The model puts 6 draws in
-10,000 outside 237.5 to 262.5 Hz, so mismatch alone costs a yield of a few
-parts in ten thousand at tt. The Mismatch split and Behavioural model
+10,000 outside 237.5 to 262.5 Hz. Both rest on run C, which predates the
+class-AB mode and the self-cascoded sinks. Mismatch can take a part outside
+237.5 to 262.5 Hz, at tt and at the corners. At tt the limits lie only about
+three σ from the mean (run C), and at the other corners the calibrated mean
+itself sits up to 0.9% from 250 Hz (247.8 to 251.1 Hz, run A), so one limit is
+nearer still. The Mismatch split and Behavioural model
 documents give the lines that make up this spread.
 
 fc against iref

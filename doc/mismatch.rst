@@ -174,9 +174,8 @@ Whole chain
 
 The whole chain (chain testbench, extracted core, the logic in Icarus) runs
 100 fixed-seed mismatch samples at tt through ``make mismatch``, which writes
-the table below. The run recorded here was made on commit 50238aa. Since then
-only the core's trim diodes have grown, from 300 to 400 um2, which adds about
-0.1 pF to each capacitor node of 100 pF and moves nothing at 27 C but that.
+the table below. The run recorded here was made on commit 50238aa, before the
+class-AB mode and the self-cascoded sinks, and it has not been run again since.
 
 Every sample lands inside the specification's 237.5 to 262.5 Hz, but σ of fc
 is 1.69%, about twice the 0.8% we aim at, and mean ± 3σ (237.2 to 262.5 Hz)

@@ -62,7 +62,7 @@ A, serves both.
 | iout | out | class A: Idc plus the filtered signal sunk from the next stage; class AB: the filtered signal alone, sunk or sourced; the next stage is held at 0.4 to 1.2 V |
 | ab | in | 0 for class A, 1 for class AB; acts only while done is high, also with the clock stopped, and the output settles within 5 ms of a change |
 | clk, rst_n | in | 32.768 kHz clock and asynchronous reset; the clock may stop after done, not before |
-| done, code[5:0] | out | calibration finished (iout is valid from then on), and the code it chose |
+| done, code[5:0] | out | calibration finished (iout is valid once the spike and the settling that follow done have passed, see the datasheet's Calibration section), and the code it chose |
 
 Calibration starts when rst_n is released and takes W + 6·N + 5·S + 2 = 330
 clocks (10.07 ms), with a wait W of 144 clocks for the replica path to start, a
