@@ -1,8 +1,9 @@
 """fc, Q and gain of a chain run from its tone record, in class A and, where ab rises, in class AB.
 
-Usage: chain_post.py RECORD TONE_START_S [AB_RISE_S]. The class-A window is the
-20 ms that begins 10 ms after the tones start, the class-AB window the 20 ms
-that begins 6 ms after ab rises.
+Usage: chain_post.py RECORD TONE_START_S [AB_RISE_S [LEVEL_CHANGE_S]]. The class-A
+window is the 20 ms that begins 10 ms after the tones start, the class-AB window the
+20 ms that begins 6 ms after ab rises, and the window at the lower next-stage level,
+back in class A, the 20 ms that begins 8 ms after that change.
 """
 import os
 import sys
@@ -13,12 +14,13 @@ from measure import LEAD_IN_S, read_wrdata, response, run_post, settle_time
 TONES_HZ = [50, 150, 250, 350]
 WINDOW_LENGTH_S = 20e-3
 AB_LEAD_IN_S = 6e-3
+LEVEL_LEAD_IN_S = 8e-3
 
 # 1% of the class-AB full scale of 15 nA peak
 SETTLE_BAND_A = 0.15e-9
 
 
-def figures(folder, record, tone_start, ab_rise=None):
+def figures(folder, record, tone_start, ab_rise=None, level_change=None):
     tone_start = float(tone_start)
     start = tone_start + LEAD_IN_S
     t, iin, iout = read_wrdata(os.path.join(folder, record), 2)
@@ -35,12 +37,21 @@ def figures(folder, record, tone_start, ab_rise=None):
     result = response(t, iin, iout, TONES_HZ, ab_start, ab_stop, tone_start)
     out.update(fc_ab_hz=result["fc_hz"], q_ab=result["q"], gain_ab_db=result["gain_db"])
     out["settle_ab_ms"] = 1e3 * settle_time(t, iout, ab_rise, TONES_HZ, ab_start, ab_stop, SETTLE_BAND_A)
+    if level_change is None:
+        return out
+
+    level_change = float(level_change)
+    if level_change < ab_stop:
+        raise ValueError("the next stage moves inside the class-AB window")
+    level_start = level_change + LEVEL_LEAD_IN_S
+    result = response(t, iin, iout, TONES_HZ, level_start, level_start + WINDOW_LENGTH_S, tone_start)
+    out.update(fc_low_level_hz=result["fc_hz"], q_low_level=result["q"], gain_low_level_db=result["gain_db"])
     return out
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
-        print("usage: chain_post.py RECORD TONE_START_S [AB_RISE_S]", file=sys.stderr)
+    if len(argv) not in (3, 4, 5):
+        print("usage: chain_post.py RECORD TONE_START_S [AB_RISE_S [LEVEL_CHANGE_S]]", file=sys.stderr)
         return 2
     return run_post("chain_post", lambda folder: figures(folder, *argv[1:]))
 

@@ -1,5 +1,5 @@
 * whole annlogfilter with its bench equipment, shared by the chain and recal benches
-* The including deck defines vdd, t_tone and the clk, rst_n and ab drivers.
+* The including deck defines vdd, t_tone, t_level and the clk, rst_n and ab drivers.
 .include ../circuits/annlogfilter_analog.spice
 .include ../logic/calibration_cosim.spice
 
@@ -37,8 +37,9 @@ rsig sig 0 10g
 vmin sig in 0
 csig in 0 1p
 
-* next stage, held at 0.8 V, its meter before its capacitance as at the input
-vload load 0 0.8
+* next stage, held at 0.8 V and from t_level at 0.4 V, its meter before its
+* capacitance as at the input
+vload load 0 pwl 0 0.8 {t_level} 0.8 {t_level + 10u} 0.4
 rload load outm 100k
 vmout outm out 0
 cload out 0 1p

@@ -15,8 +15,9 @@ vclk_first clk_first 0 pulse(0 {vdd} 0.2m 20n 20n {tclk/2 - 20n} {tclk} {cycles}
 vclk_second clk_source clk_first pulse(0 {vdd} {t_second} 20n 20n {tclk/2 - 20n} {tclk} {cycles})
 vrst rst_source 0 pwl 0 0 0.4m 0 0.40002m {vdd} {t_second} {vdd} {t_second + 20n} 0 {t_second + 20u} 0 {t_second + 20.02u} {vdd}
 
-* class A throughout
+* class A throughout, the next stage at 0.8 V
 vab ab_source 0 0
+.param t_level=1
 
 .control
 set num_threads=1
