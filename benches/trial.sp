@@ -48,15 +48,40 @@ cload out 0 1p
 xanalog vdd 0 iref in out code5 code4 code3 code2 code1 code0 cal_en step cmp ab_en annlogfilter_analog
 rab 0 ab_en 1k
 
+* readout drivers, open through the transient
+* After the trial the core's fc at the forced code comes from .ac with calibration
+* off. The ramped supply and reference are at zero in a DC operating point, so the
+* readout takes them from sources of its own.
+rcal_off 0 cal_en 1e12
+vhold_supply hold_supply 0 {vdd}
+rhold_supply hold_supply vdd 1e12
+iref_hold vdd ref_diode 0
+iac 0 in dc 0 ac 1
+
 * The search keeps a bit when the comparator is still low four clocks
 * (122.07 us) after step rises, so trial_us against 122.07 is the decision.
 .control
 set num_threads=1
-save v(step) v(cmp)
+save v(step) v(cmp) v(out)
 tran 0.2u 3.3m 2.95m 0.2u
 meas tran step_rise when v(step)=0.8 rise=1
 meas tran cmp_rise when v(cmp)=0.8 rise=1 from=3m
 let trial_us = (cmp_rise - step_rise)*1e6
 print trial_us
+set trial_value = $&trial_us
+
+* The search moves Io until the trial reads 122.07 us, and fc follows Io, so fc at
+* this code times trial_us over 122.07 us estimates the calibrated fc without the
+* search's quantisation.
+alter rcal = 1e12
+alter rcal_off = 1
+alter rsup = 1e12
+alter rhold_supply = 2
+alter iref_hold dc = 20n
+ac dec 2000 2 400
+let gain = mag(v(out))/mag(v(out)[0])
+meas ac fc_at_code_hz when gain=0.70711 fall=1
+let fc_estimate_hz = fc_at_code_hz*$trial_value/122.07
+print fc_estimate_hz
 .endc
 .end
