@@ -5,8 +5,8 @@ vsupply vdd 0 {vdd}
 * replica currents, all from Ior
 .param ior=26n
 iior vdd ior {ior}
-iia vdd ia {2*ior}
-iiab vdd iab {6*ior}
+iia vdd ia {0.5*ior}
+iiab vdd iab {7.5*ior}
 ixr xr 0 {2*ior}
 
 * cascode bias, a copy of the core's diode stack fed 10 nA
@@ -27,7 +27,7 @@ vout_meter node out 0
 xdut vdd 0 vcas ior xr ia iab step out lpf1_replica
 
 * slope factor, two ground units at the output device's current density and 10% apart
-.param unit_current={5*ior/8}
+.param unit_current={4.25*ior/8}
 islope1 vdd slope1 {unit_current}
 islope2 vdd slope2 {1.1*unit_current}
 xslope1 slope1 slope1 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.6 pd=40.6
@@ -54,7 +54,7 @@ tran 0.5u 1.3m
 let ir = i(vout_meter) / $ior_value
 meas tran level_before avg ir from=30u to=50u
 meas tran level_after avg ir from=1.25m to=1.3m
-meas tran t_cross when ir=5 rise=1
+meas tran t_cross when ir=4.25 rise=1
 let t_half_us = 1e6 * (t_cross - 50u)
 let nut_mv = $nut_value
 let cap_pf = $cap_value

@@ -4,11 +4,9 @@
 
 * Ior = ratio x Io1, and Ia, Ib, Ith and Isr scale with it
 * The search truncates, so its target is set half an LSB (0.57%) above 250 Hz, and the codes it
-* picks then lie evenly about 250 Hz. With the self-cascoded sinks, at ratios of 5.013 and 4.945
-* the whole chain with the extracted core chose code 32 at 247.8 Hz, and at 4.945 the trial bench
-* read 122.00 us at code 33 against the 122.07 us decision. At 4.93 it reads 122.28 us, which puts
-* the decision point near code 33.2 (251.4 Hz), and the chain chose code 33 at 250.6 Hz.
-.param ratio=4.93
+* picks then lie evenly about 250 Hz. At 5.24 the trial bench reads 122.27 us at code 33 against
+* the 122.07 us decision, which puts the decision point near code 33.2 (251.4 Hz).
+.param ratio=5.24
 
 * reference stack
 xreference reference_source reference_source vss vss sky130_fd_pr__nfet_01v8 w=120 l=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 15 units of 8/8, one LSB (0.667 nA) each at idac = 10 nA, so code 28 gives Io1 = 5.2 nA
@@ -109,8 +107,8 @@ xcascode_bias cascode reference_source vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 
 xcascode_diode cascode cascode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense on purpose, leaves about 0.2 V across the units
 
 * sum diode and fan-out, unit 125/4.4 with a 25/0.5 cascode
-* The unit is 550 um2 so that the 60 units of ith hold 33,000 um2, and W/L = 28 keeps it in weak
-* inversion up to 2.9 nA at code 63. Groups wider than 1,000 um are split into equal devices.
+* The unit is 550 um2, and W/L = 28 keeps it in weak inversion up to 2.9 nA at code 63. Groups
+* wider than 1,000 um are split into equal devices.
 xsum1 sum_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=833.333 l=4.4 ad=241.7 as=241.7 pd=1667.25 ps=1667.25 $ 20 units
 xsum2 sum_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=833.333 l=4.4 ad=241.7 as=241.7 pd=1667.25 ps=1667.25
 xsum3 sum_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=833.333 l=4.4 ad=241.7 as=241.7 pd=1667.25 ps=1667.25
@@ -131,31 +129,29 @@ xio2b_switch io2b_switched ab_off vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2
 xior1 ior_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={125*ratio} l=4.4 ad={36.25*ratio} as={36.25*ratio} pd={250*ratio+0.58} ps={250*ratio+0.58} $ 2 units for each unit of ratio
 xior2 ior_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={125*ratio} l=4.4 ad={36.25*ratio} as={36.25*ratio} pd={250*ratio+0.58} ps={250*ratio+0.58}
 xior_cascode ior_on cascode ior_source vdd sky130_fd_pr__pfet_01v8 w={50*ratio} l=0.5 ad={14.5*ratio} as={14.5*ratio} pd={100*ratio+0.58} ps={100*ratio+0.58}
-xia1 ia_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58} $ 4 units for each unit of ratio
-xia2 ia_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
-xia3 ia_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
-xia_cascode ia_on cascode ia_source vdd sky130_fd_pr__pfet_01v8 w={100*ratio} l=0.5 ad={29*ratio} as={29*ratio} pd={200*ratio+0.58} ps={200*ratio+0.58}
-xiab1 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58} $ 12 units for each unit of ratio
-xiab2 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
-xiab3 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
-xiab4 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
-xiab5 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
-xiab6 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
-xiab7 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
-xiab8 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
-xiab9 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={500*ratio/3} l=4.4 ad={145*ratio/3} as={145*ratio/3} pd={1000*ratio/3+0.58} ps={1000*ratio/3+0.58}
-xiab_cascode1 iab_on cascode iab_source vdd sky130_fd_pr__pfet_01v8 w={150*ratio} l=0.5 ad={43.5*ratio} as={43.5*ratio} pd={300*ratio+0.58} ps={300*ratio+0.58}
-xiab_cascode2 iab_on cascode iab_source vdd sky130_fd_pr__pfet_01v8 w={150*ratio} l=0.5 ad={43.5*ratio} as={43.5*ratio} pd={300*ratio+0.58} ps={300*ratio+0.58}
-xith1 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58} $ 10 units for each unit of ratio, 33,000 um2 at 6
-xith2 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
-xith3 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
-xith4 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
-xith5 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
-xith6 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
-xith7 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
-xith8 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={625*ratio/4} l=4.4 ad={181.25*ratio/4} as={181.25*ratio/4} pd={1250*ratio/4+0.58} ps={1250*ratio/4+0.58}
-xith_cascode1 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w={125*ratio} l=0.5 ad={36.25*ratio} as={36.25*ratio} pd={250*ratio+0.58} ps={250*ratio+0.58}
-xith_cascode2 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w={125*ratio} l=0.5 ad={36.25*ratio} as={36.25*ratio} pd={250*ratio+0.58} ps={250*ratio+0.58}
+xia1 ia_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={62.5*ratio} l=4.4 ad={18.125*ratio} as={18.125*ratio} pd={125*ratio+0.58} ps={125*ratio+0.58} $ Ia = Ior/2, 1 unit for each unit of ratio
+xia2 ia_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={62.5*ratio} l=4.4 ad={18.125*ratio} as={18.125*ratio} pd={125*ratio+0.58} ps={125*ratio+0.58}
+xia_cascode ia_on cascode ia_source vdd sky130_fd_pr__pfet_01v8 w={25*ratio} l=0.5 ad={7.25*ratio} as={7.25*ratio} pd={50*ratio+0.58} ps={50*ratio+0.58}
+xiab1 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={187.5*ratio} l=4.4 ad={54.375*ratio} as={54.375*ratio} pd={375*ratio+0.58} ps={375*ratio+0.58} $ Ib - Ia = 7.5 Ior, 15 units for each unit of ratio
+xiab2 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={187.5*ratio} l=4.4 ad={54.375*ratio} as={54.375*ratio} pd={375*ratio+0.58} ps={375*ratio+0.58}
+xiab3 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={187.5*ratio} l=4.4 ad={54.375*ratio} as={54.375*ratio} pd={375*ratio+0.58} ps={375*ratio+0.58}
+xiab4 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={187.5*ratio} l=4.4 ad={54.375*ratio} as={54.375*ratio} pd={375*ratio+0.58} ps={375*ratio+0.58}
+xiab5 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={187.5*ratio} l=4.4 ad={54.375*ratio} as={54.375*ratio} pd={375*ratio+0.58} ps={375*ratio+0.58}
+xiab6 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={187.5*ratio} l=4.4 ad={54.375*ratio} as={54.375*ratio} pd={375*ratio+0.58} ps={375*ratio+0.58}
+xiab7 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={187.5*ratio} l=4.4 ad={54.375*ratio} as={54.375*ratio} pd={375*ratio+0.58} ps={375*ratio+0.58}
+xiab8 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={187.5*ratio} l=4.4 ad={54.375*ratio} as={54.375*ratio} pd={375*ratio+0.58} ps={375*ratio+0.58}
+xiab9 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={187.5*ratio} l=4.4 ad={54.375*ratio} as={54.375*ratio} pd={375*ratio+0.58} ps={375*ratio+0.58}
+xiab10 iab_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={187.5*ratio} l=4.4 ad={54.375*ratio} as={54.375*ratio} pd={375*ratio+0.58} ps={375*ratio+0.58}
+xiab_cascode1 iab_on cascode iab_source vdd sky130_fd_pr__pfet_01v8 w={187.5*ratio} l=0.5 ad={54.375*ratio} as={54.375*ratio} pd={375*ratio+0.58} ps={375*ratio+0.58}
+xiab_cascode2 iab_on cascode iab_source vdd sky130_fd_pr__pfet_01v8 w={187.5*ratio} l=0.5 ad={54.375*ratio} as={54.375*ratio} pd={375*ratio+0.58} ps={375*ratio+0.58}
+xith1 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={1062.5*ratio/6} l=4.4 ad={308.125*ratio/6} as={308.125*ratio/6} pd={2125*ratio/6+0.58} ps={2125*ratio/6+0.58} $ Ith = 4.25 Ior, half way up the step, 8.5 units for each unit of ratio
+xith2 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={1062.5*ratio/6} l=4.4 ad={308.125*ratio/6} as={308.125*ratio/6} pd={2125*ratio/6+0.58} ps={2125*ratio/6+0.58}
+xith3 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={1062.5*ratio/6} l=4.4 ad={308.125*ratio/6} as={308.125*ratio/6} pd={2125*ratio/6+0.58} ps={2125*ratio/6+0.58}
+xith4 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={1062.5*ratio/6} l=4.4 ad={308.125*ratio/6} as={308.125*ratio/6} pd={2125*ratio/6+0.58} ps={2125*ratio/6+0.58}
+xith5 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={1062.5*ratio/6} l=4.4 ad={308.125*ratio/6} as={308.125*ratio/6} pd={2125*ratio/6+0.58} ps={2125*ratio/6+0.58}
+xith6 ith_source fan vdd vdd sky130_fd_pr__pfet_01v8 w={1062.5*ratio/6} l=4.4 ad={308.125*ratio/6} as={308.125*ratio/6} pd={2125*ratio/6+0.58} ps={2125*ratio/6+0.58}
+xith_cascode1 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w={106.25*ratio} l=0.5 ad={30.8125*ratio} as={30.8125*ratio} pd={212.5*ratio+0.58} ps={212.5*ratio+0.58}
+xith_cascode2 ith_on cascode ith_source vdd sky130_fd_pr__pfet_01v8 w={106.25*ratio} l=0.5 ad={30.8125*ratio} as={30.8125*ratio} pd={212.5*ratio+0.58} ps={212.5*ratio+0.58}
 * The sinks' reference error is common to is1, is2 and isr and moves calibrated fc about twice
 * over, so the feed and the sink diode are the largest devices of the sink path.
 xfeed1 feed_source fan vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=4.4 ad=290 as=290 pd=2000.58 ps=2000.58 $ 16 units, 8,800 um2 for 0.18% sigma

@@ -1,12 +1,16 @@
 * lpf1_replica: first-order copy of the lossy cell, stepped during calibration
 *
-* C*nUT*dIr/dt = Ior*(Iin - Ir), Iin steps from Ia = 2*Ior to Ib = 8*Ior, and the comparator
-* trips at Ith = 5*Ior, half way, tau_r*ln(2) after the step.
+* C*nUT*dIr/dt = Ior*(Iin - Ir), Iin steps from Ia = Ior/2 to Ib = 8*Ior, and the comparator
+* trips at Ith = 4.25*Ior, half way, tau_r*ln(2) after the step.
+* A gain error of the replica, or of Ith against the step, moves the crossing by
+* (Ib + Ia)/((Ib - Ia)*ln 2) times itself. Ia is low to keep that at 1.64, where Ia = 2*Ior
+* gave 2.40. The input node then swings further at the step, and its delay follows gate
+* capacitance rather than the MIM, so the corners spread more (see the failure notes).
 
 .subckt lpf1_replica vdd vss vcas ior xr ia iab step out
 
 * input diode
-* eight ground units, 48 to 192 nA keeps IC near 0.05
+* eight ground units, 12 to 192 nA keeps IC near 0.05
 xmdr  ia ia vss vss    sky130_fd_pr__nfet_01v8 w=160 l=10 as=23.2 ad=23.2 ps=161 pd=161
 
 * current steering of Ib - Ia

@@ -36,15 +36,15 @@ PERTURBED = {
         ("ixr xr 0 {2*ior}", "ixr xr 0 {1.01*2*ior}"),
     ]),
     "replica_ith": ("benches/replica.sp", [
-        ("meas tran t_cross when ir=5 rise=1", "meas tran t_cross when ir=5.05 rise=1"),
+        ("meas tran t_cross when ir=4.25 rise=1", "meas tran t_cross when ir=4.2925 rise=1"),
     ]),
     # Ia and Ib each 1% larger with the other held, so Ib - Ia moves against Ia
     "replica_ia": ("benches/replica.sp", [
-        ("iia vdd ia {2*ior}", "iia vdd ia {1.01*2*ior}"),
-        ("iiab vdd iab {6*ior}", "iiab vdd iab {6*ior - 0.02*ior}"),
+        ("iia vdd ia {0.5*ior}", "iia vdd ia {1.01*0.5*ior}"),
+        ("iiab vdd iab {7.5*ior}", "iiab vdd iab {7.5*ior - 0.005*ior}"),
     ]),
     "replica_ib": ("benches/replica.sp", [
-        ("iiab vdd iab {6*ior}", "iiab vdd iab {6*ior + 0.08*ior}"),
+        ("iiab vdd iab {7.5*ior}", "iiab vdd iab {7.5*ior + 0.08*ior}"),
     ]),
 }
 
