@@ -1,4 +1,4 @@
-* chain: whole annlogfilter from a supply ramp, calibration, clock stop, four tones in class A, then in class AB, then in class A at the lower next-stage level
+* chain: whole annlogfilter from a supply ramp, calibration, clock stop, four tones in class A at two next-stage levels, then in class AB
 .include chain_setup.spice
 .model calibration_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/calibration.vvp"]
 
@@ -12,17 +12,19 @@
 vclk clk_source 0 pulse(0 {vdd} 0.2m 20n 20n {tclk/2 - 20n} {tclk} {cycles})
 vrst rst_source 0 pwl 0 0 0.4m 0 0.40002m {vdd}
 
-* ab rises once the class-A window has ended, with the tones still running and the
-* clock stopped. The class-AB window starts 6 ms later. After it, at t_level, ab falls
-* again and the next stage moves from 0.8 V to 0.4 V, and a second class-A window
-* starts 8 ms later. The configuration gives chain_post.py the same times. The model
-* bench sets t_stop to the end of the first class-A window, because it reads that
-* window only.
-.param t_ab=40.9m
-.param t_level=67m
-.param t_stop=95.2m
+* Once the class-A window has ended, at t_level, the next stage moves from 0.8 V to
+* 0.4 V, and a second class-A window starts 8 ms later. The next stage returns to
+* 0.8 V when that window ends, and ab rises 6 ms after, with the tones still running
+* and the clock stopped. The class-AB window starts 6 ms after ab. The configuration
+* gives chain_post.py the same times. The model bench sets t_stop to the end of the
+* first class-A window, because it reads that window only.
+* The lower level is read before class AB because after ab falls again the output
+* kept settling, and a class-A window 8 ms later read fc 1% and Q 1.6% low at tt.
+.param t_level=40.9m
+.param t_ab=75m
+.param t_stop=101.2m
 .csparam t_stop={t_stop}
-vab ab_source 0 pwl 0 0 {t_ab} 0 {t_ab + 20n} {vdd} {t_level} {vdd} {t_level + 20n} 0
+vab ab_source 0 pwl 0 0 {t_ab} 0 {t_ab + 20n} {vdd}
 
 .control
 set num_threads=1

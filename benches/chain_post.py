@@ -2,8 +2,8 @@
 
 Usage: chain_post.py RECORD TONE_START_S [AB_RISE_S [LEVEL_CHANGE_S]]. The class-A
 window is the 20 ms that begins 10 ms after the tones start, the class-AB window the
-20 ms that begins 6 ms after ab rises, and the window at the lower next-stage level,
-back in class A, the 20 ms that begins 8 ms after that change.
+20 ms that begins 6 ms after ab rises, and the class-A window at the lower next-stage
+level the 20 ms that begins 8 ms after the level changes, before ab rises.
 """
 import os
 import sys
@@ -32,20 +32,18 @@ def figures(folder, record, tone_start, ab_rise=None, level_change=None):
     ab_rise = float(ab_rise)
     if ab_rise < start + WINDOW_LENGTH_S:
         raise ValueError("ab rises inside the class-A window")
+    if level_change is not None:
+        level_change = float(level_change)
+        level_start = level_change + LEVEL_LEAD_IN_S
+        if level_change < start + WINDOW_LENGTH_S or ab_rise < level_start + WINDOW_LENGTH_S:
+            raise ValueError("the window at the lower level overlaps another window")
+        result = response(t, iin, iout, TONES_HZ, level_start, level_start + WINDOW_LENGTH_S, tone_start)
+        out.update(fc_low_level_hz=result["fc_hz"], q_low_level=result["q"], gain_low_level_db=result["gain_db"])
     ab_start = ab_rise + AB_LEAD_IN_S
     ab_stop = ab_start + WINDOW_LENGTH_S
     result = response(t, iin, iout, TONES_HZ, ab_start, ab_stop, tone_start)
     out.update(fc_ab_hz=result["fc_hz"], q_ab=result["q"], gain_ab_db=result["gain_db"])
     out["settle_ab_ms"] = 1e3 * settle_time(t, iout, ab_rise, TONES_HZ, ab_start, ab_stop, SETTLE_BAND_A)
-    if level_change is None:
-        return out
-
-    level_change = float(level_change)
-    if level_change < ab_stop:
-        raise ValueError("the next stage moves inside the class-AB window")
-    level_start = level_change + LEVEL_LEAD_IN_S
-    result = response(t, iin, iout, TONES_HZ, level_start, level_start + WINDOW_LENGTH_S, tone_start)
-    out.update(fc_low_level_hz=result["fc_hz"], q_low_level=result["q"], gain_low_level_db=result["gain_db"])
     return out
 
 

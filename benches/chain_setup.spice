@@ -37,9 +37,9 @@ rsig sig 0 10g
 vmin sig in 0
 csig in 0 1p
 
-* next stage, held at 0.8 V and from t_level at 0.4 V, its meter before its
-* capacitance as at the input
-vload load 0 pwl 0 0.8 {t_level} 0.8 {t_level + 10u} 0.4
+* next stage, held at 0.8 V, and at 0.4 V for 28 ms from t_level, its meter before
+* its capacitance as at the input
+vload load 0 pwl 0 0.8 {t_level} 0.8 {t_level + 10u} 0.4 {t_level + 28.1m} 0.4 {t_level + 28.11m} 0.8
 rload load outm 100k
 vmout outm out 0
 cload out 0 1p

@@ -18,7 +18,7 @@ from measure import corner_hz as measure_corner
 POSTS = {
     "chain": (["benches/chain_post.py", "chain.dat", "10.8e-3"], "chain.dat", 2),
     "chain_ab": (["benches/chain_post.py", "chain.dat", "10.8e-3", "40.9e-3"], "chain.dat", 2),
-    "chain_levels": (["benches/chain_post.py", "chain.dat", "10.8e-3", "40.9e-3", "67e-3"], "chain.dat", 2),
+    "chain_levels": (["benches/chain_post.py", "chain.dat", "10.8e-3", "75e-3", "40.9e-3"], "chain.dat", 2),
     "recal": (["benches/chain_post.py", "recal.dat", "26.4e-3"], "recal.dat", 2),
     "decisions": (["benches/decisions_post.py"], "decisions.dat", 4),
     "step": (["benches/step_post.py"], "step.dat", 1),
@@ -86,13 +86,13 @@ def test_chain_post_reads_both_modes_and_the_settling(tmp_path):
 
 
 def test_chain_post_reads_the_window_at_the_lower_level(tmp_path):
-    t, x, y = tone_record(10.8e-3, 95.2e-3)
-    _, y_ab, _ = signal.lsim(section(f0=240, q=0.75), 0.9 * (x - 10e-9), t)
+    t, x, y = tone_record(10.8e-3, 101.2e-3)
     _, y_low, _ = signal.lsim(section(f0=262, q=0.68), 0.95 * (x - 10e-9), t)
-    class_ab = (t >= 40.9e-3) & (t < 67e-3)
+    _, y_ab, _ = signal.lsim(section(f0=240, q=0.75), 0.9 * (x - 10e-9), t)
+    low = (t >= 40.9e-3) & (t < 75e-3)
+    y[low] = 10e-9 + y_low[low] + 2e-9 * np.exp(-(t[low] - 40.9e-3) / 0.8e-3)
+    class_ab = t >= 75e-3
     y[class_ab] = y_ab[class_ab]
-    low = t >= 67e-3
-    y[low] = 10e-9 + y_low[low] + 2e-9 * np.exp(-(t[low] - 67e-3) / 0.8e-3)
     write_wrdata(tmp_path / "chain.dat", t, x, y)
     result = figures(run_post("chain_levels", tmp_path))
     assert result["fc_hz"] == pytest.approx(250, rel=2e-3)
@@ -102,10 +102,11 @@ def test_chain_post_reads_the_window_at_the_lower_level(tmp_path):
     assert result["gain_low_level_db"] == pytest.approx(20 * np.log10(0.95), abs=0.02)
 
 
-def test_chain_post_with_the_level_change_inside_the_class_ab_window_fails(tmp_path):
-    t, x, y = tone_record(10.8e-3, 95.2e-3)
+@pytest.mark.parametrize("ab_rise, level_change", [("75e-3", "30e-3"), ("60e-3", "40.9e-3")])
+def test_chain_post_with_overlapping_windows_fails(ab_rise, level_change, tmp_path):
+    t, x, y = tone_record(10.8e-3, 101.2e-3)
     write_wrdata(tmp_path / "chain.dat", t, x, y)
-    result = subprocess.run([sys.executable, "benches/chain_post.py", "chain.dat", "10.8e-3", "40.9e-3", "60e-3"],
+    result = subprocess.run([sys.executable, "benches/chain_post.py", "chain.dat", "10.8e-3", ab_rise, level_change],
                             cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True,
                             text=True, timeout=120)
     assert_fails(result)
@@ -224,7 +225,7 @@ def test_decisions_post_without_its_supply_voltage_fails(tmp_path):
 
 
 @pytest.mark.parametrize("arguments", [[], ["chain.dat"], ["chain.dat", "soon"],
-                                       ["chain.dat", "10.8e-3", "40.9e-3", "later"]])
+                                       ["chain.dat", "10.8e-3", "75e-3", "later"]])
 def test_chain_post_with_bad_arguments_fails(arguments, tmp_path):
     t, x, y = tone_record(10.8e-3, 41e-3)
     write_wrdata(tmp_path / "chain.dat", t, x, y)
