@@ -34,8 +34,8 @@ Block diagram
 The core (lpf2_core) holds two log-domain integrators of 100 pF of MIM each,
 biased at Io1 and Io2 = 2·Io1, which sets Q = 0.707 by a current ratio. The
 replica (lpf1_replica) is a first-order copy of the lossy integrator. During
-calibration its input steps from 2·Ior to 8·Ior, and the comparator reports
-whether its output has passed 5·Ior, half of the step, four clocks later. Ior,
+calibration its input steps from Ior/2 to 8·Ior, and the comparator reports
+whether its output has passed 4.25·Ior, half of the step, four clocks later. Ior,
 Io1 and Io2 all come from one 6-bit DAC, so the code that puts the replica's
 half-step time, plus the comparator's delay, on four clock periods also puts
 the core's corner on 250 Hz.

@@ -28,7 +28,7 @@ been made yet, and the list of open items says why.
        and the search ended at code 63.
      - blocks fc
      - The replica's own output pulls Ir from the comparator node, and the
-       replica runs at Ia, Ib and Ith of 2, 8 and 5 Ior.
+       replica runs at Ia, Ib and Ith of 0.5, 8 and 4.25 Ior.
      - Replica bench with ideal bench currents: tau_ratio 1.16 to 1.22 over
        the thirteen corners of the crossings run. Chain bench: codes 20
        (cold_lowcap) to 53 (hot_highcap), fc 247.8 to 251.1 Hz at the five

@@ -379,3 +379,64 @@ code 33.2, and the chain at tt chose code 33 at 250.6 Hz (Q 0.723, gain
 
 The rest lies inside the drawn core, chiefly the input node's ground units
 against their cascoded partners and the drain of xm21.
+
+Mismatch samples calibrating at the edge of the window
+------------------------------------------------------
+
+A ten-sample mismatch run of the chain at tt on seeds that CI does not use,
+reported on the revision before this repair and not kept here, put one sample
+at code 37 and 262.50 Hz with the next stage at 0.8 V, and at 262.54 Hz with it
+at 0.4 V. The chain's own rows read only ten samples, at 0.8 V. The search
+trims the replica, not the core, so every error between the replica path and
+the core's bias reaches fc, and the half-step decision multiplies a gain error
+of the replica, or of Ith against its step, by (Ib + Ia)/((Ib - Ia)·ln 2). With
+Ia = 2·Ior and Ib = 8·Ior that is 2.40. Ior's own error counts twice over in the
+replica's gain, through the loss current isr - Ior, so it moved calibrated fc
+3.7 times itself.
+
+Three changes were measured against the unchanged circuit on the trial
+testbench, whose estimate of each sample's calibrated fc is the core's fc at
+code 33 times trial_us over the 122.07 µs decision (40 fixed-seed samples at
+tt, schematic core, no quantisation), and at the five corners at each corner's
+chain code:
+
+=========================================  =========  ====================
+change                                     σ of fc    corners against tt
+=========================================  =========  ====================
+none                                       1.48%      -0.89 to +0.65%
+Ior as four series pairs of fan units      see below
+Ia = Ior, Ith = 4.5·Ior                     1.33%      -1.52 to +1.13%
+Ia = Ior/2, Ith = 4.25·Ior                  1.08%      -1.81 to +1.57%
+=========================================  =========  ====================
+
+Ior built from four series pairs of its fan units has four times the area at
+the same W/L, and the DAC's three lines taken sample by sample (dac_ratios, 100
+samples) fell from 1.06% to 0.82% of fc. But a series pair of units does not
+carry half of one unit: the group carried 7.8% more than two single units at tt
+and 7.4 to 9.3% more over the corners, so Ith against Ior would have moved 1.9%
+between corners, about 4.5% of fc. It was not kept. Any larger pMOS copy on the
+fan line must be whole units, and so more current and more gate on the line.
+
+Fix: the replica steps from Ior/2 to 8·Ior and Ith is 4.25·Ior, half way up
+the step, which brings the factor to 1.64. Ia loses 3 units for each unit of
+ratio, Iab gains 3 and Ith gives up 1.5. The input node now swings n·UT·ln 16
+at the step against n·UT·ln 4 before, and its delay follows the gate
+capacitance of the input diode and the shift units rather than the MIM. The
+half-step time grew 5.7% at a fixed Ior, so the ratio went from 4.93 to 5.24,
+which leaves the fan line's calibration gate as it was, and the corners spread
+wider, as the table shows. The replica start-up testbench gives 1.71 to
+1.86 ms at the five corners, against 1.75 to 2.00 ms before.
+
+Window at the lower next-stage level read after class AB
+--------------------------------------------------------
+
+The chain testbench first read fc with the next stage at 0.4 V in a class-A
+window that began 8 ms after ab fell again, at the end of the run. At tt it gave
+247.79 Hz and Q 0.713 against 250.30 Hz and 0.725 in the first class-A window,
+while .ac at the same code read 250.65 and 250.69 Hz at the two levels. The
+output was still settling after the change of mode back to class A.
+
+Fix: the lower level is read before class AB. The next stage moves to 0.4 V
+when the first class-A window ends, the second class-A window starts 8 ms
+later, and the level returns to 0.8 V 6 ms before ab rises. At tt the two
+windows now read 250.30 and 250.34 Hz.

@@ -41,8 +41,8 @@ A, serves both.
 | block | file | what it does |
 |---|---|---|
 | lpf2_core | circuits/lpf2_core.spice, layout/lpf2_core.py | the filter, two integrators with C = 100 pF each, drawn by a klayout.db script; circuits/lpf2_core_placed.spice places it beside the junctions of its wells |
-| lpf1_replica | circuits/lpf1_replica.spice | first-order copy of the lossy integrator, stepped from 2 Ior to 8 Ior during calibration |
-| cur_comparator | circuits/cur_comparator.spice | compares the replica's output with Ith = 5 Ior at a clamped node |
+| lpf1_replica | circuits/lpf1_replica.spice | first-order copy of the lossy integrator, stepped from Ior/2 to 8 Ior during calibration |
+| cur_comparator | circuits/cur_comparator.spice | compares the replica's output with Ith = 4.25 Ior at a clamped node |
 | dac6 | circuits/dac6.spice | 6-bit binary-weighted current DAC, its sum loop and cascoded pMOS fan-out, with a start detector that speeds the fan line up after power-up; the second core's Io1 and Io2 are switched on with ab_en at the source side, and its self-cascoded 2·Io sinks stay on the shared sink line in both modes |
 | bias_mirror | circuits/bias_mirror.spice | cascoded pMOS mirror of iref for the DAC, Idc (off in class AB), Iq and the second core's cascode bias (on in class AB), the first core's cascode bias and the pMOS cascode line of the cores' I1 mirrors, with a boost of the DAC reference until it is near its final level |
 | current_splitter | circuits/current_splitter.spice | class AB: a weak-inversion translinear loop of the core's units that splits iin into Ip and In, and two cascoded pMOS mirrors that source them into the cores' input nodes |
