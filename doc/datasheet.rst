@@ -144,16 +144,24 @@ where the row says so. The runs are named below the table.
      - source
    * - corner frequency after calibration
      - 237.5 to 262.5 Hz
-     - 247.8 Hz
-     - 250.5 Hz
-     - 251.1 Hz
-     - extracted, chain (A)
+     - 244.4 Hz
+     - 250.3 Hz
+     - 251.5 Hz
+     - extracted, chain (I)
    * - corner frequency, ten mismatch samples at tt
      - 237.5 to 262.5 Hz
-     - 242.5 Hz
+     - 243.9 Hz
      -
-     - 252.8 Hz
-     - extracted, chain (B)
+     - 255.2 Hz
+     - extracted, chain (I)
+   * - corner frequency, 40 mismatch samples at tt, next stage at 0.8 V
+       and at 0.4 V
+     - 237.5 to 262.5 Hz
+     - 243.1 Hz
+     - σ 1.30%
+     - 255.3 Hz
+     - extracted, chain (I); mean ± 3σ 239.6 to 259.1 Hz, and the two levels
+       differ by 0.04 Hz in every sample
    * - corner frequency, 100 mismatch samples at tt
      - 237.5 to 262.5 Hz
      - 240.2 Hz
@@ -168,22 +176,22 @@ where the row says so. The runs are named below the table.
      - model (D); 6 draws in 10,000 fall outside the limits
    * - corner frequency after a second calibration
      - 237.5 to 262.5 Hz
-     - 247.8 Hz
-     - 250.5 Hz
-     - 251.1 Hz
-     - extracted, recal (B); the same code as the first search at every corner
+     - 245.8 Hz
+     - 250.3 Hz
+     - 251.7 Hz
+     - extracted, recal (I); the same code as the first search at every corner
    * - Q
      - 0.636 to 0.778
-     - 0.708
-     - 0.718
-     - 0.723
-     - extracted, chain (A)
+     - 0.713
+     - 0.725
+     - 0.730
+     - extracted, chain (I)
    * - passband current gain
      - -1 to +1 dB
-     - -0.29 dB
-     - -0.21 dB
-     - -0.19 dB
-     - extracted, chain (A)
+     - -0.16 dB
+     - -0.10 dB
+     - -0.09 dB
+     - extracted, chain (I)
    * - attenuation at 1 kHz
      -
      - 25.1 dB
@@ -201,7 +209,7 @@ where the row says so. The runs are named below the table.
      -
      - 10.05 ms
      -
-     - extracted, chain (A), the same at every corner
+     - extracted, chain (I), the same at every corner
    * - THD, 50 Hz, m = 0.5
      - 1%
      -
@@ -229,10 +237,10 @@ where the row says so. The runs are named below the table.
      - extracted, step (B)
    * - replica start-up after the supply ramp
      - 2.19 ms
-     - 1.77 ms
-     -
-     - 1.99 ms
-     - schematic blocks, startup (B)
+     - 1.71 ms
+     - 1.80 ms
+     - 1.86 ms
+     - schematic blocks, startup (I)
    * - DAC span below and above the nominal code
      - 35% each
      - 37.1% and 46.4%
@@ -247,10 +255,10 @@ where the row says so. The runs are named below the table.
      - extracted, core_leakage (B)
    * - model against the whole chain, calibrated fc
      - 3%
-     - 0.14%
-     - 0.20%
-     - 1.19%
-     - model bench (B)
+     - 0.33%
+     - 0.33%
+     - 1.69%
+     - model bench (I)
    * - logic: worst setup and hold slack, routing violations
      - 0 ns, 0 ns, 0
      - 4.30 ns, 0.15 ns, 0
@@ -264,8 +272,8 @@ Runs:
   testbenches at the five corners, with the drawn core extracted.
 * (B) The CI run of commit ec80c50, on a clean clone.
 * (C) ``make mismatch`` at commit 50238aa, recorded in the Mismatch split
-  document. That run predates the class-AB mode and the self-cascoded sinks,
-  and it has not been run again since.
+  document. That run predates the class-AB mode, the self-cascoded sinks and
+  the replica's present step, and it has not been run again since.
 * (D) ``make model-records`` at commit 3612d84, recorded in the Behavioural
   model document.
 * (E) ``make model-thd`` at commit 3612d84, the large-signal model beside the
@@ -279,6 +287,8 @@ Runs:
   extracted, its whole-IP deck run once more with the clock cut to 150 cycles
   and read over 5.5 to 6.0 ms (0.916 µA), plus the leakage of its kit-cell
   logic (0.001 µA).
+* (I) The CI run of commit b42b2d3, on a clean clone, with the drawn core
+  extracted.
 
 Where the table says extracted, the whole circuit runs with the drawn core as
 Magic extracts it and every other block as schematic, with junction areas and
@@ -407,10 +417,12 @@ centred near 249.8 Hz. The model's σ of 1.51% lies inside the 95% interval of
 the chain's 1.69% (1.48 to 1.96% for 100 samples). The model puts 6 draws in
 10,000 outside 237.5 to 262.5 Hz. Both rest on run C, which predates the
 class-AB mode and the self-cascoded sinks. Mismatch can take a part outside
-237.5 to 262.5 Hz, at tt and at the corners. At tt the limits lie only about
-three σ from the mean (run C), and at the other corners the calibrated mean
-itself sits up to 0.9% from 250 Hz (247.8 to 251.1 Hz, run A), so one limit is
-nearer still. The Mismatch split and Behavioural model
+237.5 to 262.5 Hz, at tt and at the corners. With the replica's present step,
+40 samples at tt (run I) spread by σ = 1.30%, so the limits lie 3.7 and 4.1 σ
+from their mean of 249.4 Hz. At the other corners the calibrated mean itself
+sits up to 2.2% from 250 Hz (244.4 Hz at hot_highcap, run I), so there the lower
+limit is only about 2.2 σ away. The plot and the model's draws predate the
+present step. The Mismatch split and Behavioural model
 documents give the lines that make up this spread.
 
 fc against iref

@@ -324,3 +324,9 @@ been made yet, and the list of open items says why.
        at 3σ, so 0.42% of second harmonic, with the cores' DC gains 87% of the
        variance (doc/mismatch.rst). The 100-sample record of class-AB THD itself
        has not been run.
+   * - 31
+     - A mismatch sample calibrated at 262.5 Hz: the half-step decision
+       multiplied replica gain errors 2.40 times.
+     - costs margin
+     - Replica step from Ior/2, factor 1.64.
+     - CI run of b42b2d3: 40 chain samples, σ 1.30%, 243.1 to 255.3 Hz.

@@ -398,7 +398,7 @@ Three changes were measured against the unchanged circuit on the trial
 testbench, whose estimate of each sample's calibrated fc is the core's fc at
 code 33 times trial_us over the 122.07 µs decision (40 fixed-seed samples at
 tt, schematic core, no quantisation), and at the five corners at each corner's
-chain code:
+chain code, all with the ratio at 4.93:
 
 =========================================  =========  ====================
 change                                     σ of fc    corners against tt
@@ -424,8 +424,11 @@ at the step against n·UT·ln 4 before, and its delay follows the gate
 capacitance of the input diode and the shift units rather than the MIM. The
 half-step time grew 5.7% at a fixed Ior, so the ratio went from 4.93 to 5.24,
 which leaves the fan line's calibration gate as it was, and the corners spread
-wider, as the table shows. The replica start-up testbench gives 1.71 to
-1.86 ms at the five corners, against 1.75 to 2.00 ms before.
+wider, as the table shows. In the CI run of commit b42b2d3 the whole chain
+calibrates to 244.4 to 251.5 Hz at the five corners, against 246.7 to 251.0 Hz
+before, 40 samples at tt spread by σ = 1.30% (243.1 to 255.3 Hz at both
+next-stage levels), and the replica start-up testbench gives 1.71 to 1.86 ms,
+against 1.75 to 2.00 ms before.
 
 Window at the lower next-stage level read after class AB
 --------------------------------------------------------

@@ -72,17 +72,16 @@ A reset after done starts a fresh calibration.
 ## Results
 
 Every figure in this table comes from one CI run of `.ci/run` on a clean clone
-of commit d161b08, with an empty home folder on 8 cores. The chain and every bench
+of commit b42b2d3, with an empty home folder on 8 cores. The chain and every bench
 that includes the core simulate both instances of the drawn core as Magic
 extracts it (signoff/annlogfilter.toml gives lpf2_core its layout), and every
 other block as schematic. The five corners are tt, slow_cold, fast_hot,
-cold_lowcap and hot_highcap, and the mismatch rows are ten fixed-seed samples at
-tt. The class-A and class-AB figures of a corner come from the same chain run,
-which calibrates in class A, measures four tones, raises ab and measures them
-again. A schematic-only sign-off of this revision was not run, and the schematic
-figures of earlier revisions no longer apply, because the DAC's sinks and the
-search's target have changed since. Six benches were run at tt with
-`--schematic` on d161b08 instead. The chain gave 255.2 Hz in class A and 255.0 Hz
+cold_lowcap and hot_highcap, and the mismatch rows are ten or 40 fixed-seed
+samples at tt. The class-A and class-AB figures of a corner come from the same
+chain run, which calibrates in class A, measures four tones with the next stage
+at 0.8 V and then at 0.4 V, raises ab and measures them again. A schematic-only
+sign-off of this revision was not run. Six benches were run at tt with
+`--schematic` on d161b08, before the replica's present step, and not again. The chain gave 255.2 Hz in class A and 255.0 Hz
 in class AB at code 33 (Q 0.724 and 0.725, gain -0.10 and -0.11 dB, settling
 3.5 ms), because the search's target was set on the extracted core and extraction
 adds about 2 pF of wiring and well overlap to each capacitor node. thd gave 0.53%,
@@ -91,37 +90,47 @@ step 5.1% and 5.0%.
 
 | row | limit | class A | class AB | bench, corners |
 |---|---|---|---|---|
-| corner frequency after calibration | 237.5 to 262.5 Hz | 246.7 to 251.0 Hz (tt 250.3 Hz, codes 20 to 53) | 247.5 to 250.4 Hz (tt 250.2 Hz) | chain, five corners |
-| corner frequency, mismatch | 237.5 to 262.5 Hz | 243.0 to 258.6 Hz (codes 29 to 36) | 244.2 to 256.4 Hz | chain, ten samples at tt |
-| corner frequency after a recalibration | 237.5 to 262.5 Hz | 248.0 to 251.0 Hz, the same code as the first search at every corner | | recal, five corners |
-| Q | 0.6364 to 0.7778 | 0.713 to 0.730 | 0.713 to 0.731 | chain, five corners |
-| passband gain | -1 to +1 dB | -0.16 to -0.09 dB | -0.22 to -0.09 dB | chain, five corners |
+| corner frequency after calibration | 237.5 to 262.5 Hz | 244.4 to 251.5 Hz (tt 250.3 Hz, codes 20 to 52) | 245.1 to 251.1 Hz (tt 249.5 Hz) | chain, five corners |
+| corner frequency, mismatch | 237.5 to 262.5 Hz | 243.9 to 255.2 Hz (codes 30 to 35) | 244.3 to 254.6 Hz | chain, ten samples at tt |
+| corner frequency, wider mismatch run (the project's rows) | 237.5 to 262.5 Hz, every sample at both levels | 243.1 to 255.2 Hz at 0.8 V and 243.1 to 255.3 Hz at 0.4 V, σ 1.30%, mean ± 3σ 239.6 to 259.1 Hz (codes 28 to 35) | 243.6 to 254.6 Hz, σ 1.13% | chain, 40 samples at tt |
+| corner frequency after a recalibration | 237.5 to 262.5 Hz | 245.8 to 251.7 Hz, the same code as the first search at every corner | | recal, five corners |
+| Q | 0.6364 to 0.7778 | 0.713 to 0.730 | 0.713 to 0.729 | chain, five corners |
+| passband gain | -1 to +1 dB | -0.16 to -0.09 dB | -0.21 to -0.09 dB | chain, five corners |
 | calibration time | 12 ms | 10.05 ms, always in class A | | chain, five corners |
 | THD at 50 Hz, m = 0.5 in class A, 15 nA peak in class AB | 1% | 0.54% (h2 0.53%, h3 0.11%) | 0.25% (h2 0.06%, h3 0.24%) | thd and thd_ab, tt |
 | THD at 250 Hz, 15 nA peak | none | | 0.72% (h2 0.63%, h3 0.34%) | thd_ab, tt |
 | dynamic range, noise from .noise, 0.5 to 250 Hz | 48 dB (class AB: 60 dB, stretch) | 54.9 dB (6.26 pA rms) | 62.8 dB (7.64 pA rms at rest) | noise and noise_ab, tt |
 | supply current after calibration, clock stopped | 1 uA | 0.237 uA (logic leakage 1.3 nA from the kit-cell copy held in reset) | 0.364 uA | idle, tt |
 | step overshoot | 10% | 3.4 to 5.1% | 4.8 to 5.0% (the project's row stability_ab) | step, five corners |
-| output settling after ab rises, within 0.15 nA | 5 ms (the project's own row) | | 3.5 to 4.0 ms | chain, five corners |
+| output settling after ab rises, within 0.15 nA | 5 ms (the project's own row) | | 3.7 to 4.3 ms | chain, five corners |
 | DAC span below and above code 28 | 35% each | 37.1% and 46.4% at least | | dac, five corners |
-| DAC one-LSB overshoot | 10% | 0.01 to 0.34% | | dac, five corners |
+| DAC one-LSB overshoot | 10% | 0.01 to 0.31% | | dac, five corners |
 | comparator clamp overshoot | 10% | 0.48 to 0.84% | | comparator, five corners |
 | logic testbench | 0 failures, 64 cases, 0 unknowns after reset | 0, 64, 0, with 4 searches in which ab rises or toggles before done | | logic (Icarus, RTL and gate netlist) |
 | search decisions in ngspice, ab held high | 0 wrong trials | 0 | | decisions, five corners |
-| replica start-up | 2.19 ms (half the wait) | 1.75 to 2.00 ms | | startup, five corners |
+| replica start-up | 2.19 ms (half the wait) | 1.71 to 1.86 ms | | startup, five corners |
 | core Q, drawn core alone | 0.6364 to 0.7778 | 0.707 to 0.714 | | core_ac in signoff/lpf2_core.toml, five corners |
 | leakage into x1 and x2 at 70 C, drawn core | 8 pA (the project's own row) | 0.8 to 1.7 pA | | core_leakage in signoff/lpf2_core.toml, five corners |
-| model against transistors | 3% | 0.33 to 0.86% (model 248.8 to 251.9 Hz at the chain's code at every corner) | | model, five corners |
+| model against transistors | 3% | 0.33 to 1.69% (model 246.5 to 255.2 Hz, against the chain's 244.4 to 251.5 Hz) | | model, five corners |
 | logic flow: worst setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 4.30 ns (slow), 0.14 ns (fast), 0 | | flow (the kit's OpenROAD flow, slow and fast Liberty, 5% derate) |
 
 The drawn core passes the kit's KLayout DRC and Magic's rules with no error and
 matches its schematic in LVS (signoff/lpf2_core.toml, SIGNOFF PASS in the same CI
-run). It measures 927 by 198 um, and the class-AB mode places it twice. The
-100-sample mismatch run of the whole chain with the extracted core gave σ = 1.69%
-of fc (240.2 to 261.9 Hz, every sample inside the limits) on an earlier revision,
-before the class-AB mode and the self-cascoded sinks, and has not been run again.
-doc/mismatch.rst gives that run, the split of its σ by block, and the 100-sample
-record of the class-AB branch gain difference.
+run). It measures 927 by 198 um, and the class-AB mode places it twice.
+
+The search trims the replica, not the core, and its half-step decision
+multiplies every gain error of the replica, and every error of Ith against the
+step, by (Ib + Ia)/((Ib - Ia)·ln 2). The replica therefore steps from Ior/2 to
+8·Ior, where that factor is 1.64, rather than from 2·Ior, where it was 2.40. In
+the CI run above the 40 chain samples at tt spread by σ = 1.30% of fc, against
+1.69% in the 100-sample run of an earlier revision, made before the class-AB
+mode, the self-cascoded sinks and the present step and not run again. The price
+is a wider spread over the corners, because the replica's input node swings
+further at the step and its delay follows gate capacitance rather than the MIM:
+hot_highcap now calibrates to 244.4 Hz, where it gave 246.7 Hz before, and the
+model's agreement at cold_lowcap went from under 0.9% to 1.69%. doc/mismatch.rst
+gives these runs, the split of the σ by block (made with the earlier step), and
+the 100-sample record of the class-AB branch gain difference.
 
 Class A's distortion is almost all second harmonic. On commit 31c1e03 the thd
 bench gave 0.647% at tt (h2 0.638%, h3 0.105%). The largest single part was the
@@ -141,7 +150,9 @@ in Icarus, then idle with the clock stopped. The second is a kit-cell copy of th
 logic alone, held in reset for 0.3 ms, whose leakage stands in for the logic's
 after calibration. The bench prints both currents and their sum.
 
-`.ci/run` on a clean clone, on 8 cores with an empty home folder, took 29 min 31 s
+`.ci/run` on a clean clone, on 8 cores with an empty home folder, took 1 h 3 min 40 s
+and 414 minutes of CPU on commit b42b2d3, because the 40-sample rows add 30 chain
+runs and each chain run now lasts 101 ms with its window at 0.4 V. It took 29 min 31 s
 and 171 minutes of CPU on commit d161b08, 29 min 36 s and 166 minutes on f5cc19e,
 and 31 min 4 s and 169 minutes on 6906f0a, whose benches give the same figures,
 against the 30 minutes we aim at. The last 4 to 6.5 minutes are the planted
