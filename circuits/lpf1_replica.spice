@@ -3,9 +3,9 @@
 * C*nUT*dIr/dt = Ior*(Iin - Ir), Iin steps from Ia = Ior/2 to Ib = 8*Ior, and the comparator
 * trips at Ith = 4.25*Ior, half way, tau_r*ln(2) after the step.
 * A gain error of the replica, or of Ith against the step, moves the crossing by
-* (Ib + Ia)/((Ib - Ia)*ln 2) times itself. Ia is low to keep that at 1.64, where Ia = 2*Ior
-* gave 2.40. The input node then swings further at the step, and its delay follows gate
-* capacitance rather than the MIM, so the corners spread more (see the failure notes).
+* (Ib + Ia)/((Ib - Ia)*ln 2) times itself, so Ia is kept low to hold that at 1.64. The input
+* node then swings further at the step, and its delay follows gate capacitance rather than
+* the MIM, so the corners spread more.
 
 .subckt lpf1_replica vdd vss vcas ior xr ia iab step out
 

@@ -239,28 +239,10 @@ threshold path, the replica loop, isr and Ior's own error) shrink by up to that
 ratio, and those of the core's own bias (Io1 and Io2 against their sinks, and
 the filter loops) do not. The split has not been run again with the new step.
 
-The trial testbench estimates each sample's calibrated fc as the core's fc at
-code 33 times trial_us over the 122.07 µs decision, which leaves out the
-search's quantisation. We compared three steps on it, each with 40 fixed-seed
-samples at tt on the schematic core, and at each corner's chain code for the
-corner column. All three ran with the ratio at 4.93, as variants of dac6 on
-commit ce87913; the adopted step is commit 8377b26, whose ratio of 5.24 puts
-the decision back near code 33.2.
-
-========================  ==========  ===================================
-step                      σ of fc     corners against tt (five corners)
-========================  ==========  ===================================
-Ia = 2·Ior, Ith = 5       1.48 %      -0.89 to +0.65 %
-Ia = Ior, Ith = 4.5       1.33 %      -1.52 to +1.13 %
-Ia = Ior/2, Ith = 4.25    1.08 %      -1.81 to +1.57 %
-========================  ==========  ===================================
-
-The lower step swings the replica's input node further, and the delay of that
-swing follows the gate capacitance of the input diode and the shift units
-rather than the MIM, so the corners spread wider. That is the price of the
-lower σ. The whole chain with the extracted core and the ratio at 5.24 lands at
-244.4 Hz (hot_highcap) to 251.5 Hz (fast_hot) at the five corners, where the
-earlier step gave 246.7 to 251.0 Hz.
+The steps that were compared on the trial testbench's estimate of calibrated
+fc, and the wider spread over the corners that the adopted step costs, are in
+the failure notes. The whole chain with the extracted core and the ratio at 5.24
+lands at 244.4 Hz (hot_highcap) to 251.5 Hz (fast_hot) at the five corners.
 
 With the new step the whole chain, extracted core and logic in Icarus, gave σ =
 1.30 % of fc over 40 fixed-seed samples at tt with the next stage at 0.8 V, from
